@@ -124,17 +124,24 @@ proc meas::read_table {file} {
 }
 
 # Index of a column by name: exact match first, then case-insensitive (ngspice lowercases
-# vector names). The first of duplicated names wins.
+# vector names). A name on two or more columns is an error: wrdata writes a complex vector
+# as two columns of one name (real, imaginary), and taking either as the vector would be a
+# silent wrong figure.
 proc meas::column_index {table name} {
     set names [dict get $table names]
-    set i [lsearch -exact $names $name]
-    if {$i < 0} {
-        set i [lsearch -exact [string tolower $names] [string tolower $name]]
+    set hits [lsearch -all -exact $names $name]
+    if {![llength $hits]} {
+        set hits [lsearch -all -exact [string tolower $names] [string tolower $name]]
     }
-    if {$i < 0} {
+    if {![llength $hits]} {
         fail COLUMN "no column '$name' in '[dict get $table file]'; its columns are: $names"
     }
-    return $i
+    if {[llength $hits] > 1} {
+        fail COLUMN "column '$name' appears [llength $hits] times in\
+            '[dict get $table file]' (a complex vector is written as its real and imaginary\
+            parts under one name; write a real vector such as db() or mag() of it)"
+    }
+    lindex $hits 0
 }
 
 proc meas::column {table name} {
@@ -489,11 +496,25 @@ proc meas::tones {t x y tstart freqs {base {}}} {
 
 # Frequency where the gain falls 3 dB below the gain at the lowest tone, interpolated
 # linearly in dB against log10(frequency) between the tones around the first crossing.
-# freqs ascending (Hz). If the gain never falls 3 dB: an error, or with atleast true the
-# highest tone. Returns a dict: bw (Hz), found (1, or 0 for the atleast answer).
+# freqs positive and strictly ascending (Hz), gains finite (dB); anything else is an error.
+# If the gain never falls 3 dB: an error, or with atleast true the highest tone.
+# Returns a dict: bw (Hz), found (1, or 0 for the atleast answer).
 proc meas::bandwidth {freqs gains_db {atleast 0}} {
     if {[llength $freqs] < 2 || [llength $freqs] != [llength $gains_db]} {
         fail VALUE "a bandwidth needs two tones at least, each with its gain"
+    }
+    set prev 0.0
+    foreach f $freqs g $gains_db {
+        if {![is_finite $f] || $f <= 0} {
+            fail VALUE "frequency must be a positive number of hertz, not '$f'"
+        }
+        if {$f <= $prev} {
+            fail VALUE "frequencies must be strictly ascending ($prev then $f Hz)"
+        }
+        if {![is_finite $g]} {
+            fail VALUE "gain at $f Hz is '$g', not a finite number of dB"
+        }
+        set prev $f
     }
     set ref [lindex $gains_db 0]
     set target [expr {$ref - 3.0}]

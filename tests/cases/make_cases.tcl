@@ -81,7 +81,8 @@ write_case surface_exact.txt $lines
 # surface_cubic.txt: vout - vref = 10*v1*v2 - 5*v1^3*v2 - 3*v1*v2^3 - 2 mV.
 # Known: on this symmetric grid the fit gives K = 10 + (c31 + c13)*S4/S2 with
 # S2 = sum v^2 = 0.15, S4 = sum v^4 = 0.004425, so K = 10 - 8*0.0295 = 9.764, c0 = -2 mV;
-# the largest residual, 3.36 mV at the corners, is 0.860314 % of 9.764*0.04 V.
+# the largest residual, 3.36 mV at the corners, is 100*3.36/390.56 = 0.860303 % of
+# 9.764*0.04 V.
 set lines [list [header {index v(in1) v(in2) v(outd)}]]
 set n 0
 foreach b $grid {
@@ -128,7 +129,10 @@ write_case sine.txt $lines
 # ---- Multi-tone: base 100 kHz, 5 mV a tone at random phases, steps of 12 ns mean ----
 # v(out) = gain 2 through one pole at 2 MHz: |H| = 2/sqrt(1+(f/2 MHz)^2), phase -atan(f/2 MHz).
 # Known: gain_i_db = 20*log10(|H(f_i)|); the gain falls 3 dB below the 100 kHz tone's at
-# 2 MHz*sqrt(1 + 2*(0.1/2)^2) = 2.004994 MHz. From TSTART 2 us, one whole base period.
+# 2 MHz*sqrt(1 + 2*(0.1/2)^2) = 2.004994 MHz, but the tones see it only through the
+# straight line in dB against log f between 2 MHz (3.010300 dB) and 2.5 MHz (1.933961 dB)
+# around the target 6.009756 - 3 dB: bw_mhz = 2.000226. From TSTART 2 us, one whole base
+# period.
 # v(inmiss): v(in) without its 1 MHz tone: that tone is absent, an error.
 # v(flat):   0.9 V output: absent, an error.
 set tones {1e5 3e5 5e5 1e6 1.5e6 2e6 2.5e6 3e6 4e6 5e6}
@@ -151,6 +155,45 @@ foreach t [times 14.3e-6 12e-9] {
 }
 write_case tones.txt $lines
 
+# ---- AC table: a decade sweep as 'ac dec 10 1k 100meg' and 'wrdata' write it ----
+# frequency 1 kHz * 10^(i/10), i = 0..50. Each gain column is real, in dB (a 'let' of db()).
+# gdb:     gain 10 through one pole at 2 MHz: 20*log10(10/sqrt(1+(f/2 MHz)^2)).
+#          Known: the gain falls 3 dB below the 1 kHz point's at 2 MHz*sqrt(1+2*(1k/2M)^2)
+#          = 2.0000005 MHz; the sweep point 1.995262 MHz already lies below that level, and
+#          the straight line in dB against log f from 1.584893 MHz puts it at
+#          bw_mhz = 1.995257.
+# gflat:   20 dB at every point: the gain never falls 3 dB, an error.
+# gpeak:   second-order low-pass, f0 = 1 MHz, Q = 1: 1.25 dB of peaking at 0.707 MHz, then
+#          -3 dB below the 1 kHz point's gain at 1.272020 MHz (x^4 - x^2 - 1 = 0, x = f/f0);
+#          the line between 1.258925 and 1.584893 MHz puts it at bw_mhz = 1.270038.
+# aout:    peak output amplitude (V) of a 1 mV input through the gdb response; ain: 1 mV.
+#          Known: 20*log10(aout/ain) = gdb, so bw_mhz = 1.995257 again.
+# ainmiss: ain with 0 V at 1 MHz (i = 30): an absent input tone, an error.
+set fp 2e6
+set lines [list [header {frequency gdb gflat gpeak aout ain ainmiss}]]
+for {set i 0} {$i <= 50} {incr i} {
+    set f [expr {1e3 * pow(10.0, $i / 10.0)}]
+    set h [expr {10.0 / sqrt(1.0 + ($f / $fp)**2)}]
+    set x [expr {$f / 1e6}]
+    set hp [expr {1.0 / sqrt((1.0 - $x*$x)**2 + $x*$x)}]
+    set miss [expr {$i == 30 ? 0.0 : 1e-3}]
+    lappend lines [row [list $f [expr {20.0 * log10($h)}] 20.0 [expr {20.0 * log10($hp)}] \
+        [expr {1e-3 * $h}] 1e-3 $miss]]
+}
+write_case ac.txt $lines
+
+# ac_complex.txt: v(out) written as ngspice writes a complex vector, real and imaginary
+# parts in two columns of one name. Taking the first as a gain would be a silent error:
+# the name is ambiguous, an error.
+set lines [list [header {frequency v(out) v(out)}]]
+for {set i 0} {$i <= 50} {incr i} {
+    set f [expr {1e3 * pow(10.0, $i / 10.0)}]
+    set x [expr {$f / $fp}]
+    set d [expr {1.0 + $x * $x}]
+    lappend lines [row [list $f [expr {10.0 / $d}] [expr {-10.0 * $x / $d}]]]
+}
+write_case ac_complex.txt $lines
+
 # ---- Bad inputs (each an error for every command that reads it) ----
 # A small valid-looking waveform to spoil.
 set good {}
@@ -159,8 +202,9 @@ foreach t {0.0 1e-6 2e-6 3e-6 4e-6 5e-6} {
 }
 set hdr [header {time v(out)}]
 
-# bad_empty.txt: zero bytes (no notice line either).
-write_case bad_empty.txt {} 0
+# bad_empty.txt: the notice line alone: no header, no data. (A file of zero bytes, as a
+# crashed run leaves, carries no notice; the suite writes it in its temporary folder.)
+write_case bad_empty.txt {}
 # bad_header_only.txt: the header and no data row.
 write_case bad_header_only.txt [list $hdr]
 # bad_parse.txt: a field '0.9.1' that does not parse.
@@ -176,3 +220,6 @@ write_case bad_ragged.txt [concat [list $hdr] [lrange $good 0 2] \
 write_case bad_noheader.txt $good
 # bad_time.txt: time goes back (two runs appended).
 write_case bad_time.txt [concat [list $hdr] $good $good]
+# bad_freq.txt: frequency goes back (two AC sweeps appended).
+set sweep [lmap f {1e3 1e4 1e5 1e6 1e7} {row [list $f [expr {-10.0 * log10(1.0 + ($f/1e6)**2)}]]}]
+write_case bad_freq.txt [concat [list [header {frequency gdb}]] $sweep $sweep]

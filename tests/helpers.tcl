@@ -1,0 +1,134 @@
+# helpers.tcl -- shared set-up of the measurement code's tcltest files (tests/*.test).
+#
+# Sourced by each test file; defines, in the global namespace:
+#   ::T(root)   the repository (the folder above tests/), found from this file's path
+#   ::T(meas)   meas/        ::T(cases)  tests/cases/     ::T(tmp)  a fresh temporary folder
+#   run PROG ARGS...   run `tclsh meas/PROG.tcl ARGS...` as a bench does; returns a dict
+#                      status (exit code), out (stdout), err (stderr)
+#   figures OUT        the 'name = number' lines of stdout as a dict; an error if any line of
+#                      OUT is not a figure line
+#   case NAME          path of a case file
+#   near A B TOL       1 if |A - B| <= TOL
+#   errcode SCRIPT     the errorcode of the error SCRIPT throws, or "no error"
+# Nothing depends on the current directory or on HOME. The temporary folder is made under
+# TMPDIR (or /tmp) and removed by cleanup_tmp, which each file calls after cleanupTests.
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set ::T(root) [file dirname [file dirname [file normalize [info script]]]]
+set ::T(meas) [file join $::T(root) meas]
+set ::T(cases) [file join $::T(root) tests cases]
+set ::T(tclsh) [info nameofexecutable]
+set ::T(runs) 0
+
+proc make_tmp {} {
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+        set base $::env(TMPDIR)
+    }
+    for {set i 0} {$i < 100} {incr i} {
+        set d [file join $base meas-tests-[pid]-[clock clicks]-$i]
+        if {![file exists $d]} {
+            file mkdir $d
+            return $d
+        }
+    }
+    error "cannot make a temporary folder under $base"
+}
+set ::T(tmp) [make_tmp]
+# tcltest's own makeFile and friends write here, never into the repository or the cwd.
+tcltest::configure -tmpdir $::T(tmp)
+
+proc cleanup_tmp {} {
+    if {[info exists ::T(tmp)] && [string match */meas-tests-* $::T(tmp)]} {
+        file delete -force $::T(tmp)
+    }
+}
+
+proc case {name} {
+    file join $::T(cases) $name
+}
+
+# Run a command of meas/ from the temporary folder (not the repository), as a bench does.
+proc run {prog args} {
+    set stem [file join $::T(tmp) run-[incr ::T(runs)]]
+    set here [pwd]
+    cd $::T(tmp)
+    set status 0
+    try {
+        exec $::T(tclsh) [file join $::T(meas) $prog.tcl] {*}$args > $stem.out 2> $stem.err
+    } trap CHILDSTATUS {msg opts} {
+        set status [lindex [dict get $opts -errorcode] 2]
+    } finally {
+        cd $here
+    }
+    set r [dict create status $status]
+    foreach s {out err} {
+        set f [open $stem.$s r]
+        dict set r $s [string trimright [read $f]]
+        close $f
+        file delete $stem.$s
+    }
+    return $r
+}
+
+proc figures {out} {
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "stdout line is not a figure: '$line'"
+        }
+        dict set d $name $value
+    }
+    return $d
+}
+
+proc near {a b tol} {
+    expr {abs($a - $b) <= $tol}
+}
+
+proc errcode {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [lrange [dict get $opts -errorcode] 0 1]
+    }
+    return "no error"
+}
+
+# A bad-input run: exit 1, nothing on stdout, and stderr holding one line that starts with
+# 'PROG: error:' and matches the pattern. Returns "ok" or what was wrong.
+proc bad_run {prog pattern args} {
+    set r [run $prog {*}$args]
+    set problems {}
+    if {[dict get $r status] != 1} {
+        lappend problems "exit [dict get $r status]"
+    }
+    if {[dict get $r out] ne ""} {
+        lappend problems "stdout '[dict get $r out]'"
+    }
+    set err [dict get $r err]
+    if {![string match "$prog: error: *" $err] || [llength [split $err \n]] != 1} {
+        lappend problems "stderr '$err'"
+    } elseif {![regexp -- $pattern $err]} {
+        lappend problems "stderr '$err' does not match '$pattern'"
+    }
+    expr {[llength $problems] ? [join $problems "; "] : "ok"}
+}
+
+# A usage run: exit 2, nothing on stdout, stderr naming the problem and the usage line.
+proc usage_run {prog args} {
+    set r [run $prog {*}$args]
+    set problems {}
+    if {[dict get $r status] != 2} {
+        lappend problems "exit [dict get $r status]"
+    }
+    if {[dict get $r out] ne ""} {
+        lappend problems "stdout '[dict get $r out]'"
+    }
+    if {![regexp "\nusage: tclsh meas/$prog.tcl " [dict get $r err]]} {
+        lappend problems "stderr '[dict get $r err]'"
+    }
+    expr {[llength $problems] ? [join $problems "; "] : "ok"}
+}
