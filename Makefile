@@ -1,8 +1,10 @@
 # dewtrim_multiplier: build, test and sign-off.
 #   make netlist  leaf schematics -> build/xschem/NAME.spice (xschem, the kit's xschemrc)
 #   make cosim    calibration FSM -> build/cosim/dtm_cal_cosim.vvp (Icarus, for ngspice's d_cosim)
-#   make test     the tcltest suite of the measurement code (meas/)
-#   make signoff  everything built from source, then `signoff run` on each configuration in signoff/
+#   make test     the project's test: everything built from source, the tcltest suite of the
+#                 measurement code, then `signoff run` whole on each configuration in signoff/
+#   make meas-test   the tcltest suite alone
+#   make signoff  netlists and FSM built, then `signoff run` on each configuration in signoff/
 #   make demo     the whole circuit at typical, from the supply ramp to the product:
 #                 prints K, the offset before and after trim and DONE's cycle, and writes
 #                 build/demo/startup.png
@@ -18,7 +20,7 @@ COSIM      := build/cosim/dtm_cal_cosim.vvp
 RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
-.PHONY: all netlist cosim test signoff demo check-tools check-demo-tools clean
+.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean
 all: netlist cosim
 
 check-tools:
@@ -43,7 +45,9 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s dtm_cal_cosim $(RTL)
 
-test:
+test: netlist cosim meas-test signoff
+
+meas-test:
 	@command -v tclsh >/dev/null || { echo "missing tool: tclsh" >&2; exit 1; }
 	tclsh tests/all.tcl
 

@@ -40,8 +40,9 @@ acalin  [CLK RST_N Q] [dclk drstn dq] dtm_cal_in
 acal    [dclk drstn dq] [ddone dcmpen drstg dt5 dt4 dt3 dt2 dt1 dt0] dtm_cal_vlog
 acalout [ddone dcmpen drstg dt5 dt4 dt3 dt2 dt1 dt0]
 +       [fdone fcmpen frstg ft5 ft4 ft3 ft2 ft1 ft0] dtm_cal_out
-* Logic thresholds at mid-supply of the nominal range; a 10 ps band so no input is ever unknown.
-.model dtm_cal_in adc_bridge in_low=0.89 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10
+* One logic threshold, 0.9 V, with no band between 0 and 1: an input inside a band would be
+* unknown, and Verilog counts 0->X->1 as two rising edges (the FSM then ran two states a cycle).
+.model dtm_cal_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-10 fall_delay=1e-10
 * Flop-output edges of 0.2 ns into the buffers; logic 1 at the corner's supply.
 .model dtm_cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2e-10 t_fall=2e-10
 
