@@ -3,7 +3,7 @@
 * Row amp_phase_margin (figure stability.pm_deg, cell dtm_ota, min 55 deg). The amplifier works as
 * in the IP: pair 1 senses the core's OUTX/OUTY (dtm_core, reset held, inputs at common mode), pair 2
 * compares TAP = VOUT/G from dtm_rnet with VREFD, biased from dtm_bias (PB, NBA, VREF), and VOUT
-* carries the 2 pF load and the divider (architecture, dtm_ota block; Budgets: Bandwidth and stability).
+* carries the 2 pF load, the divider and the comparator's input (architecture, dtm_ota block; Budgets: Bandwidth and stability).
 *
 * Operating point: the supply and IREF ramp from 0 over 10 us (PWL) in a 40 us transient; the
 * AC analyses then take the operating point that Newton's method finds from the sources' DC
@@ -26,7 +26,8 @@
 * Prints  pm_deg   phase margin, deg
 *         ugf_mhz  loop unity-gain frequency, MHz
 *         t0_db    loop gain at 10 Hz, dB (the loop must be closed: > 0)
-* Quits 1 if a measure does not find its crossing.
+* Quits 1 if a measure does not find its crossing, if the loop is not closed (under 20 dB at
+* 10 Hz) or not negative feedback (phase at 10 Hz beyond +-30 deg).
 
 * ---- supply, reference current, inputs at common mode, reset held ----
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -46,6 +47,9 @@ xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
 xdac  vdd 0 nbd vdd 0 0 0 0 0 0 outx outy dtm_dac
 xota  vdd 0 outx outy tap vrefd pb nba voa dtm_ota
 xrnet vout tap vref vrefd 0 dtm_rnet
+* the comparator on VOUT and VREF, idle (its clock held low through 1 kohm, as after DONE)
+xcomp vdd 0 vout vref clkc q dtm_comp
+rclkc clkc 0 1k
 
 * ---- loop probe at the amplifier's output, then the load: the SoC's 2 pF ----
 vprb voa vout dc 0 ac 0
@@ -90,7 +94,14 @@ let ti = -ip2/(ip2 + 1)
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
+let t0_db = -1000
 let t0_db = tdb[0]
+let ph0 = 1000
+let ph0 = tph[0]
+if abs(ph0) > 30
+  echo "stability: loop phase at 10 Hz is $&ph0 deg: not a negative-feedback loop"
+  quit 1
+end
 if t0_db < 20
   echo "stability: loop gain at 10 Hz is $&t0_db dB: the loop is not closed"
   quit 1

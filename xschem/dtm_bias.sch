@@ -8,8 +8,8 @@ T {dtm_bias: bias of dewtrim_multiplier, from IREF (1 uA from the SoC, sunk here
 NBA, PB: 1 uA reference diodes for the amplifier. VG = Vgs(MT) + 2 uA * RVG: MT at low current density sits
 near its threshold, and falls with temperature, so Vov0 = VG - Vth gets a negative temperature slope that
 offsets the fall of sqrt(mu_n/mu_p) in K. MR is a replica squarer half at Vov0; its current sets NB (the I0 sinks)
-and NBD (the DAC unit), so I0 and the DAC LSB track beta_n Vov0^2. VREF: top half of the VDD/2 string; its lower
-half is dtm_rnet's matched VREF -> VREFD -> VSS divider. No start-up circuit: every branch is fed from IREF.} -200 -1000 0 0 0.25 0.25 {}
+and NBD (the DAC unit), so I0 and the DAC LSB track beta_n Vov0^2. VREF: VDD side of the VDD/2 string, 23 units of dtm_rnet's
+resistor; the VSS side is dtm_rnet's matched VREF -> VREFD -> VSS divider of the same 23 units. No start-up circuit: every branch is fed from IREF.} -200 -1000 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}
 C {ipin.sym} -200 -760 0 0 {name=P3 lab=IREF}
@@ -108,27 +108,123 @@ C {lab_pin.sym} 20 570 0 0 {name=l501 lab=NBD}
 C {lab_pin.sym} 20 630 0 0 {name=l502 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l503 lab=NBD}
 C {lab_pin.sym} 20 600 0 0 {name=l504 lab=VSS}
-T {RREF0: VREF string top, unit 0 of 4 (100 kOhm units, matched to dtm_rnet's VREF -> VSS path)} 20 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RREF0 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 770 0 0 {name=l88 lab=VDD}
-C {lab_pin.sym} 0 830 0 0 {name=l89 lab=RS1}
-C {lab_pin.sym} -20 800 0 0 {name=l90 lab=VSS}
-T {RREF1: VREF string top, unit 1 of 4 (100 kOhm units, matched to dtm_rnet's VREF -> VSS path)} 220 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=RREF1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 770 0 0 {name=l91 lab=RS1}
-C {lab_pin.sym} 200 830 0 0 {name=l92 lab=RS2}
-C {lab_pin.sym} 180 800 0 0 {name=l93 lab=VSS}
-T {RREF2: VREF string top, unit 2 of 4 (100 kOhm units, matched to dtm_rnet's VREF -> VSS path)} 420 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RREF2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 770 0 0 {name=l94 lab=RS2}
-C {lab_pin.sym} 400 830 0 0 {name=l95 lab=RS3}
-C {lab_pin.sym} 380 800 0 0 {name=l96 lab=VSS}
-T {RREF3: VREF string top, unit 3 of 4 (100 kOhm units, matched to dtm_rnet's VREF -> VSS path)} 620 755 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RREF3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 770 0 0 {name=l97 lab=RS3}
-C {lab_pin.sym} 600 830 0 0 {name=l98 lab=VREF}
-C {lab_pin.sym} 580 800 0 0 {name=l99 lab=VSS}
-T {CREF: 31.6} 1020 755 0 0 0.15 0.15 {}
+T {RREF0: VREF string, VDD side, unit 1 of 23: the unit of dtm_rnet (res_high_po W 0.69 L 46, ~22 kohm),
+23 units as dtm_rnet's VREF -> VREFD -> VSS string (21 + 2), so VREF = VDD/2 by matching; 1.8 uA at tt} 20 1135 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RREF0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 0 1230 0 0 {name=l1002 lab=RS1}
+C {lab_pin.sym} -20 1200 0 0 {name=l1003 lab=VSS}
+T {RREF1: unit 2 of 23} 220 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RREF1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1170 0 0 {name=l1004 lab=RS1}
+C {lab_pin.sym} 200 1230 0 0 {name=l1005 lab=RS2}
+C {lab_pin.sym} 180 1200 0 0 {name=l1006 lab=VSS}
+T {RREF2: unit 3 of 23} 420 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=RREF2 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1170 0 0 {name=l1007 lab=RS2}
+C {lab_pin.sym} 400 1230 0 0 {name=l1008 lab=RS3}
+C {lab_pin.sym} 380 1200 0 0 {name=l1009 lab=VSS}
+T {RREF3: unit 4 of 23} 620 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RREF3 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l1010 lab=RS3}
+C {lab_pin.sym} 600 1230 0 0 {name=l1011 lab=RS4}
+C {lab_pin.sym} 580 1200 0 0 {name=l1012 lab=VSS}
+T {RREF4: unit 5 of 23} 820 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=RREF4 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l1013 lab=RS4}
+C {lab_pin.sym} 800 1230 0 0 {name=l1014 lab=RS5}
+C {lab_pin.sym} 780 1200 0 0 {name=l1015 lab=VSS}
+T {RREF5: unit 6 of 23} 1020 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1200 0 0 {name=RREF5 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1170 0 0 {name=l1016 lab=RS5}
+C {lab_pin.sym} 1000 1230 0 0 {name=l1017 lab=RS6}
+C {lab_pin.sym} 980 1200 0 0 {name=l1018 lab=VSS}
+T {RREF6: unit 7 of 23} 1220 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RREF6 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1170 0 0 {name=l1019 lab=RS6}
+C {lab_pin.sym} 1200 1230 0 0 {name=l1020 lab=RS7}
+C {lab_pin.sym} 1180 1200 0 0 {name=l1021 lab=VSS}
+T {RREF7: unit 8 of 23} 1420 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1200 0 0 {name=RREF7 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1170 0 0 {name=l1022 lab=RS7}
+C {lab_pin.sym} 1400 1230 0 0 {name=l1023 lab=RS8}
+C {lab_pin.sym} 1380 1200 0 0 {name=l1024 lab=VSS}
+T {RREF8: unit 9 of 23} 1620 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RREF8 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1170 0 0 {name=l1025 lab=RS8}
+C {lab_pin.sym} 1600 1230 0 0 {name=l1026 lab=RS9}
+C {lab_pin.sym} 1580 1200 0 0 {name=l1027 lab=VSS}
+T {RREF9: unit 10 of 23} 1820 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=RREF9 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1170 0 0 {name=l1028 lab=RS9}
+C {lab_pin.sym} 1800 1230 0 0 {name=l1029 lab=RS10}
+C {lab_pin.sym} 1780 1200 0 0 {name=l1030 lab=VSS}
+T {RREF10: unit 11 of 23} 2020 1155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=RREF10 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1170 0 0 {name=l1031 lab=RS10}
+C {lab_pin.sym} 2000 1230 0 0 {name=l1032 lab=RS11}
+C {lab_pin.sym} 1980 1200 0 0 {name=l1033 lab=VSS}
+T {RREF11: unit 12 of 23} 20 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1400 0 0 {name=RREF11 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l1034 lab=RS11}
+C {lab_pin.sym} 0 1430 0 0 {name=l1035 lab=RS12}
+C {lab_pin.sym} -20 1400 0 0 {name=l1036 lab=VSS}
+T {RREF12: unit 13 of 23} 220 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=RREF12 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1370 0 0 {name=l1037 lab=RS12}
+C {lab_pin.sym} 200 1430 0 0 {name=l1038 lab=RS13}
+C {lab_pin.sym} 180 1400 0 0 {name=l1039 lab=VSS}
+T {RREF13: unit 14 of 23} 420 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1400 0 0 {name=RREF13 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1370 0 0 {name=l1040 lab=RS13}
+C {lab_pin.sym} 400 1430 0 0 {name=l1041 lab=RS14}
+C {lab_pin.sym} 380 1400 0 0 {name=l1042 lab=VSS}
+T {RREF14: unit 15 of 23} 620 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1400 0 0 {name=RREF14 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1370 0 0 {name=l1043 lab=RS14}
+C {lab_pin.sym} 600 1430 0 0 {name=l1044 lab=RS15}
+C {lab_pin.sym} 580 1400 0 0 {name=l1045 lab=VSS}
+T {RREF15: unit 16 of 23} 820 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1400 0 0 {name=RREF15 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1370 0 0 {name=l1046 lab=RS15}
+C {lab_pin.sym} 800 1430 0 0 {name=l1047 lab=RS16}
+C {lab_pin.sym} 780 1400 0 0 {name=l1048 lab=VSS}
+T {RREF16: unit 17 of 23} 1020 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1400 0 0 {name=RREF16 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1370 0 0 {name=l1049 lab=RS16}
+C {lab_pin.sym} 1000 1430 0 0 {name=l1050 lab=RS17}
+C {lab_pin.sym} 980 1400 0 0 {name=l1051 lab=VSS}
+T {RREF17: unit 18 of 23} 1220 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1400 0 0 {name=RREF17 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1370 0 0 {name=l1052 lab=RS17}
+C {lab_pin.sym} 1200 1430 0 0 {name=l1053 lab=RS18}
+C {lab_pin.sym} 1180 1400 0 0 {name=l1054 lab=VSS}
+T {RREF18: unit 19 of 23} 1420 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1400 0 0 {name=RREF18 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1370 0 0 {name=l1055 lab=RS18}
+C {lab_pin.sym} 1400 1430 0 0 {name=l1056 lab=RS19}
+C {lab_pin.sym} 1380 1400 0 0 {name=l1057 lab=VSS}
+T {RREF19: unit 20 of 23} 1620 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1400 0 0 {name=RREF19 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1370 0 0 {name=l1058 lab=RS19}
+C {lab_pin.sym} 1600 1430 0 0 {name=l1059 lab=RS20}
+C {lab_pin.sym} 1580 1400 0 0 {name=l1060 lab=VSS}
+T {RREF20: unit 21 of 23} 1820 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1400 0 0 {name=RREF20 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1370 0 0 {name=l1061 lab=RS20}
+C {lab_pin.sym} 1800 1430 0 0 {name=l1062 lab=RS21}
+C {lab_pin.sym} 1780 1400 0 0 {name=l1063 lab=VSS}
+T {RREF21: unit 22 of 23} 2020 1355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1400 0 0 {name=RREF21 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1370 0 0 {name=l1064 lab=RS21}
+C {lab_pin.sym} 2000 1430 0 0 {name=l1065 lab=RS22}
+T {RREF22: unit 23 of 23} 20 1555 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RREF22 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l1201 lab=RS22}
+C {lab_pin.sym} 0 1630 0 0 {name=l1202 lab=VREF}
+C {lab_pin.sym} -20 1600 0 0 {name=l1203 lab=VSS}
+C {lab_pin.sym} 1980 1400 0 0 {name=l1066 lab=VSS}
+T {CREF: 2 pF cap_mim_m3_1 (31.6 x 31.6 um at ~2 fF/um2) on VREF, equal to the 2 pF on VOUT so the comparator sees equal capacitance on both inputs (review R5)} 1020 755 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 800 0 0 {name=CREF model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l100 lab=VREF}
 C {lab_pin.sym} 1000 830 0 0 {name=l101 lab=VSS}

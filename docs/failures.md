@@ -1,0 +1,57 @@
+# Design failures met
+
+Each entry: what failed, its cause, and the fix. Figures name the run that showed them.
+
+## dtm_dac: a fixed half unit cannot make the search round
+A ½-unit sink fixed on one side only shifts every code by half an LSB: the search still ends
+on the last code that leaves VOUT below VREF, so the residual stays one-sided (0 to 1 LSB),
+only moved. Cause: the set-compare-clear search truncates against the comparator's
+threshold whatever constant is added during the search. Fix: the half unit MH is steered by
+DONE (HALF): to OUTY during the search, to OUTX after it, so the output ends half an LSB above
+the searched point and the residual lies within ±½ LSB (scratch decks of the DAC with the
+core and bias at tt, schematic; first session).
+
+## dtm_top: the FSM ran two states a clock cycle
+In the first whole-circuit startup run with the transistor comparator (tt_1v80_27c,
+schematic), DONE rose at cycle 36 instead of 39 and CMPEN stayed high for three cycles.
+Cause: the analog-to-logic bridges had a 10 mV band between logic 0 and 1; a time point
+inside the band made the clock unknown, and Verilog counts 0→X and X→1 as two rising edges.
+Fix: one threshold (0.9 V) with no band in the bridge model of dtm_top.
+
+## benches: comparisons in ngspice's control language
+`if t_done < 11u` and `(x > vh)` in a .control block wrote files named `11u` and `vh)`:
+the control language reads < and > as redirection. Fix: `lt` and `gt` in every deck.
+
+## hold bench: two FSMs in one ngspice run
+A deck holding two copies of dtm_top (nominal and stress case) stopped with "This VVP
+simulation has already run and can not be reused": ngspice's Icarus co-simulation runs one
+Verilog instance per process. Fix: the hold bench is a command (benches/hold.tcl) that runs
+the deck twice, the second time with the stress diode added.
+
+## dtm_comp: wrong decisions at -0.5 mV (first cut)
+4 of 16 decisions wrong at tt with inputs through 5 kΩ / 2 pF (INP) and 200 kΩ / 2 pF (INN)
+(block deck of the comparator, schematic). Cause: the decision kicked both inputs by about
+10.5 mV; INP recovered 40 times faster than INN while the latch sat near its trip point, so
+the common kick became a differential error. Matching VREF's capacitance to VOUT's (review
+R5) is not enough when the source resistances differ 40:1. Fix: 200 kΩ res_high_po in series
+with each input gate; the kick at the pins fell to 0.2-0.4 mV, every decision right at
+±0.5 mV at the three corners.
+
+## dtm_comp: latch-dominated offset (first cut)
+Mismatch samples gave +1.7 and -3.7 mV. Cause: charge sharing pulled the pair's drains low so
+the input pair worked in triode, and the gain ahead of the latch was about 3.6. Fix: 60 fF
+MIM on each drain node, latch nFETs 2/2, input pair 6/10; six samples then gave 1.07 mV rms.
+
+## dtm_comp: Q glitch (first cut)
+Q dipped for a few ns when it should have stayed high: both latch outputs hung near 0.68 V and
+both inverters flipped. Fixed by the change above; not seen at any corner since.
+
+## meas: complex vectors read silently, bad frequency lists accepted
+The tcltest suite found that a complex vector (written by wrdata as two columns of one name)
+was read as its real part, and that meas::bandwidth gave a figure for frequencies out of
+order, zero or negative. Fix: both are errors now (tests column-1.3, bandwidth-2.4/2.5).
+
+## tests/cases: two known answers wrong in the generator's comments
+The cubic surface's error was given as 0.860314 % (an arithmetic slip; 0.860303 %), and the
+tones' -3 dB point as the continuous one (2.004994 MHz) where the command interpolates
+linearly between tones (2.000226 MHz). Fixed in tests/cases/make_cases.tcl and the tests.
