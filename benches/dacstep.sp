@@ -1,0 +1,75 @@
+* dacstep: the trim DAC's LSB, span and DNL at the output (design review R6)
+*
+* The analog chain of dtm_top without the FSM: dtm_bias, dtm_core with its reset held (gates at
+* VG, inputs at common mode), dtm_dac, dtm_ota, dtm_rnet, dtm_comp idle, 2 pF on VOUT. After the
+* 10 us supply ramp and 30 us of settling (NBD), the code steps 0, 1, ..., 63 from 40 us, 2 us each (a binary counter from
+* bench sources through 1 kohm with 1 ns edges); HALF is held low (the search's setting).
+* VOUT - VREF is averaged over the last 0.5 us of each code. Prints
+*   lsb_mv       (V(63) - V(0)) / 63
+*   span_lo_mv   V(0) - V(32),  span_hi_mv  V(63) - V(32): the trim's reach either side of the
+*                reset code
+*   dnl_max_lsb  largest |(V(c) - V(c-1)) / LSB - 1| over c = 1..63
+
+.param vcm = 0.9 tc = 2u t0 = 40u
+
+vsup vsup 0 pwl(0 0 10u {vdd})
+rsup vsup vdd 1
+iref 0 irefs pwl(0 0 10u 1u)
+rirefs irefs 0 100meg
+rireff irefs iref 1k
+vrstg rstgs 0 pwl(0 0 10u {vdd})
+rrstg rstgs rstg 1k
+vcm1 cms 0 {vcm}
+rcm cms cm 1k
+vhalf half 0 0
+* binary counter: bit b rises at t0 + 2^b tc, period 2^(b+1) tc
+vb0 b0s 0 pulse(0 {vdd} {t0+tc}  1n 1n {tc-1n}  {2*tc})
+vb1 b1s 0 pulse(0 {vdd} {t0+2*tc} 1n 1n {2*tc-1n} {4*tc})
+vb2 b2s 0 pulse(0 {vdd} {t0+4*tc} 1n 1n {4*tc-1n} {8*tc})
+vb3 b3s 0 pulse(0 {vdd} {t0+8*tc} 1n 1n {8*tc-1n} {16*tc})
+vb4 b4s 0 pulse(0 {vdd} {t0+16*tc} 1n 1n {16*tc-1n} {32*tc})
+vb5 b5s 0 pulse(0 {vdd} {t0+32*tc} 1n 1n {32*tc-1n} {64*tc})
+rb0 b0s t0 1k
+rb1 b1s t1 1k
+rb2 b2s t2 1k
+rb3 b3s t3 1k
+rb4 b4s t4 1k
+rb5 b5s t5 1k
+
+xbias vdd 0 iref vg nb nbd nba pb vref dtm_bias
+xcore vdd 0 cm cm cm cm vg nb rstg outx outy dtm_core
+xdac  vdd 0 nbd t5 t4 t3 t2 t1 t0 half outx outy dtm_dac
+xota  vdd 0 outx outy tap vrefd pb nba vout dtm_ota
+xrnet vout tap vref vrefd 0 dtm_rnet
+xcomp vdd 0 vout vref 0 q dtm_comp
+cload vout 0 2p
+
+.control
+set num_threads=1
+save vout vref
+tran 5n 170u 0 20n
+let vo = v(vout) - v(vref)
+let vc = vector(64)
+let c = 0
+while c lt 64
+  let t1 = 40u + 2u * (c + 1) - 0.05u
+  let ta = t1 - 0.5u
+  meas tran m avg vo from=$&ta to=$&t1
+  let vc[c] = m
+  let c = c + 1
+end
+let lsb = (vc[63] - vc[0]) / 63
+let dnl = 0
+let c = 1
+while c lt 64
+  let d = abs((vc[c] - vc[c-1]) / lsb - 1)
+  let dnl = max(dnl, d)
+  let c = c + 1
+end
+let lsb_mv = 1e3 * lsb
+let span_lo_mv = 1e3 * (vc[0] - vc[32])
+let span_hi_mv = 1e3 * (vc[63] - vc[32])
+let dnl_max_lsb = dnl
+print lsb_mv span_lo_mv span_hi_mv dnl_max_lsb
+.endc
+.end
