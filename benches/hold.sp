@@ -32,7 +32,7 @@ vs2n s2n 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm-b/2} 1.07m {vcm-b/2} 1.0701m {vc
 
 .control
 set num_threads=1
-save vdd vout vref done clk
+save vdd vout vref done clk rstg
 tran 10n 1.1m 0 0.5u
 let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
@@ -43,6 +43,19 @@ if t_done lt 11u
 end
 if t_done gt 44u
   echo "hold: DONE rose after the clock stopped"
+  quit 1
+end
+* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
+let t_chk = t_done + 1u
+let t_end = time[length(time)-1]
+meas tran done_min min v(done) from=$&t_chk to=$&t_end
+meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
+if done_min lt vh
+  echo "hold: DONE fell after it rose"
+  quit 1
+end
+if rstg_max gt vh
+  echo "hold: RSTG rose after DONE"
   quit 1
 end
 meas tran vo_a avg vo from=50u to=60u

@@ -28,7 +28,7 @@ bs2n s2n 0 v = {vcm} - v(g2)/2
 
 .control
 set num_threads=1
-save vdd vout vref done g1 g2
+save vdd vout vref done g1 g2 rstg
 tran 5n 288u 0 20n
 let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
@@ -39,6 +39,19 @@ if t_done lt 11u
 end
 if t_done gt 44u
   echo "linearity: DONE rose after the inputs moved"
+  quit 1
+end
+* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
+let t_chk = t_done + 1u
+let t_end = time[length(time)-1]
+meas tran done_min min v(done) from=$&t_chk to=$&t_end
+meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
+if done_min lt vh
+  echo "linearity: DONE fell after it rose"
+  quit 1
+end
+if rstg_max gt vh
+  echo "linearity: RSTG rose after DONE"
   quit 1
 end
 let v1 = vector(81)

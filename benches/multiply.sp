@@ -25,7 +25,7 @@ vs2n s2n 0 pwl(0 {vcm} 45u {vcm} 45.1u {vcm-b/2} 55u {vcm-b/2} 55.1u {vcm+b/2}
 
 .control
 set num_threads=1
-save vdd vout vref done
+save vdd vout vref done rstg
 + @m.xdut.xcore.xma1a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xma1a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xma2a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xma2a.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xcore.xmb1b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmb1b.msky130_fd_pr__nfet_01v8[vdsat]
@@ -44,6 +44,19 @@ if t_done lt 11u
 end
 if t_done gt 44u
   echo "multiply: DONE rose after the inputs moved"
+  quit 1
+end
+* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
+let t_chk = t_done + 1u
+let t_end = time[length(time)-1]
+meas tran done_min min v(done) from=$&t_chk to=$&t_end
+meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
+if done_min lt vh
+  echo "multiply: DONE fell after it rose"
+  quit 1
+end
+if rstg_max gt vh
+  echo "multiply: RSTG rose after DONE"
   quit 1
 end
 meas tran o_pp avg vo from=52u to=55u

@@ -18,7 +18,7 @@ vs2n s2n 0 0.9
 
 .control
 set num_threads=1
-save vdd done i(vsup)
+save vdd done i(vsup) rstg
 tran 5n 55u 0 20n
 let vh = vdd[length(vdd)-1] / 2
 meas tran t_done when v(done)=vh rise=1
@@ -28,6 +28,19 @@ if t_done lt 11u
 end
 if t_done gt 44u
   echo "power: DONE rose after 44 us, inside the window"
+  quit 1
+end
+* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
+let t_chk = t_done + 1u
+let t_end = time[length(time)-1]
+meas tran done_min min v(done) from=$&t_chk to=$&t_end
+meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
+if done_min lt vh
+  echo "power: DONE fell after it rose"
+  quit 1
+end
+if rstg_max gt vh
+  echo "power: RSTG rose after DONE"
   quit 1
 end
 let p = -v(vdd) * i(vsup)

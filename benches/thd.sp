@@ -20,7 +20,7 @@ vs2n s2n 0 pwl(0 {vcm} 45u {vcm} 45.1u {vcm-0.1})
 
 .control
 set num_threads=1
-save vdd vout vref done
+save vdd vout vref done rstg
 tran 5n 160u 0 20n
 let vh = vdd[length(vdd)-1] / 2
 meas tran t_done when v(done)=vh rise=1
@@ -30,6 +30,19 @@ if t_done lt 11u
 end
 if t_done gt 44u
   echo "thd: DONE rose after the inputs moved"
+  quit 1
+end
+* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
+let t_chk = t_done + 1u
+let t_end = time[length(time)-1]
+meas tran done_min min v(done) from=$&t_chk to=$&t_end
+meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
+if done_min lt vh
+  echo "thd: DONE fell after it rose"
+  quit 1
+end
+if rstg_max gt vh
+  echo "thd: RSTG rose after DONE"
   quit 1
 end
 linearize

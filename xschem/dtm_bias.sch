@@ -90,8 +90,8 @@ C {lab_pin.sym} 620 370 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 620 430 0 0 {name=l45 lab=NB}
 C {lab_pin.sym} 580 400 0 0 {name=l46 lab=NRP}
 C {lab_pin.sym} 620 400 0 0 {name=l47 lab=VDD}
-T {MNB: NB diode: one I0 sink unit of the core (W/L=9/4)} 940 355 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MNB L=4 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MNB: NB diode: one I0 sink unit of the core (W/L=18/8, same device as the sinks)} 940 355 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=MNB L=8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l48 lab=NB}
 C {lab_pin.sym} 920 430 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 880 400 0 0 {name=l50 lab=NB}

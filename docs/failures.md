@@ -55,3 +55,25 @@ order, zero or negative. Fix: both are errors now (tests column-1.3, bandwidth-2
 The cubic surface's error was given as 0.860314 % (an arithmetic slip; 0.860303 %), and the
 tones' -3 dB point as the continuous one (2.004994 MHz) where the command interpolates
 linearly between tones (2.000226 MHz). Fixed in tests/cases/make_cases.tcl and the tests.
+
+## Untrimmed offset far over its budget (first whole-circuit mismatch run)
+The first full sign-off run (tt_1v80_27c, 10 fixed-seed samples, schematic) gave an output
+offset before trim of about 80 mV rms (-137 to +103 mV); the budget is 3σ ≤ 90 mV, and the
+trim reaches about ±125 mV, so one sample ended on code 63. A per-device sensitivity run
+(scratch decks, a series gate source on each device) split it: the amplifier's nfet_01v8_lvt
+load mirror 71 mV (its gm is 2.2 times the input pair's, so its Vt mismatch reaches VOUT at
+24 mV per mV), the amplifier's pairs 24 mV (pfet_01v8_lvt's mismatch coefficient is
+10.9 mV·µm, larger than the budget assumed), the core's pfet mirrors and loads 30 mV, the
+squarer halves 14 mV, the sinks 9 mV. Fix in the core: pfet mirrors and loads W 12 L 2 →
+W 24 L 4 and sinks W 9 L 4 → W 18 L 8 (same W/L, so the same overdrives), gate capacitors
+scaled so k stays 0.447: core share 35 → 21 mV, whole circuit 72 mV rms. The amplifier's
+share is the next fix.
+
+## A thd run with no product (not reproduced)
+One thd run at tt_1v80_27c (schematic, run while other runs loaded the machine) ended DONE at
+the usual cycle, but VOUT stayed flat at 1.1 mV through the sine, so the post-processing
+stopped with "fundamental absent" and the row was not measured. The same deck and netlist
+rerun 15 times (up to 8 at once) gave the same figure each time with the same number of time
+points; the first run had a different count. Cause not found: the only part outside ngspice's
+own solver is the Icarus co-simulation. What was done: every whole-circuit deck now fails
+outright if DONE falls or RSTG rises after DONE, so such a run can never pass as a figure.
