@@ -5,10 +5,13 @@ V {}
 S {}
 E {}
 T {dtm_ota: two-stage Miller differential-difference amplifier of dewtrim_multiplier (architecture, dtm_ota block).
-Pair 1 (M1A, M1B) senses the core's OUTX (-) and OUTY (+) with no resistive load on the core; pair 2 (M2A, M2B), the same
-devices on an equal tail, senses TAP (-) and VREFD (+). Their drains sum into one nfet mirror (MNA, MNB), so VOUT rises when
+Pair 1 (M1A, M1B) senses the core's OUTX (-) and OUTY (+) with no resistive load on the core; pair 2 (M2A, M2B), at the same
+W/L and current on an equal tail, senses TAP (-) and VREFD (+). Their drains sum into one nfet mirror (MNA, MNB), degenerated
+by RDA/RDB, so VOUT rises when
 OUTY - OUTX + VREFD - TAP > 0, and with TAP = VOUT/G from dtm_rnet the loop sets VOUT - VREF = G (OUTY - OUTX), G = 11.
-Equal tails and equal devices give the two pairs the same gm (G depends on gm1/gm2 only through their ratio).
+Equal tails and equal W/L (near weak inversion) give the two pairs the same gm (G depends on gm1/gm2 only through their ratio).
+Untrimmed offset (tt, kit Vt mismatch, per-device sensitivity): pair 1 400 um2 ~6 mV each at VOUT, pair 2 100 um2 ~12 mV each,
+mirror ~6 mV each; pair 2 stays at 100 um2 because its gate capacitance on TAP (dtm_rnet, ~41 kohm) is a pole inside the loop.
 Stage 2: class-A nfet MN2 with the pfet source MP2 from PB; Miller CC with the nulling resistor RZ.
 Bias: PB is the gate of the bias block's pfet_01v8 W2/L2 diode at 1 uA; every pfet source here is a whole number of its
 2 um fingers, because the kit's pfet_01v8 threshold moves with finger width. Supply current 16 uA: two tails of 4 uA and
@@ -38,23 +41,25 @@ C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=S2}
 C {lab_pin.sym} 680 0 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
-T {M1A: pair 1 (-): W*L = 100 um2 for the offset budget; 2
-uA at W/L = 25, near weak inversion, gm ~35 uS; lvt so
-it works down to OUTX = 0.40 V (ss)} 40 365 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=M1A L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M1A: pair 1 (-): W*L = 400 um2 (offset ~6 mV at VOUT);
+2 uA at W/L = 25 as pair 2, near weak inversion, gm ~35 uS;
+its gates sit outside the loop, so the area costs no phase;
+lvt so it works down to OUTX = 0.37 V (ss)} 40 365 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=M1A L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l9 lab=S1}
 C {lab_pin.sym} 20 480 0 0 {name=l10 lab=DA}
 C {lab_pin.sym} -20 450 0 0 {name=l11 lab=OUTX}
 C {lab_pin.sym} 20 450 0 0 {name=l12 lab=VDD}
 T {M1B: pair 1 (+): matched to M1A (separate instance)} 740 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=M1B L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=M1B L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 420 0 0 {name=l13 lab=S1}
 C {lab_pin.sym} 720 480 0 0 {name=l14 lab=DB}
 C {lab_pin.sym} 680 450 0 0 {name=l15 lab=OUTY}
 C {lab_pin.sym} 720 450 0 0 {name=l16 lab=VDD}
-T {M2A: pair 2 (-): the same device as pair 1, so gm2 =
-gm1; bulk at VDD: body effect lifts S2 to ~0.75 V over
-TAP ~ 86 mV, so the drain stays a Vdsat below it} 1440 365 0 0 0.15 0.15 {}
+T {M2A: pair 2 (-): W/L = 25 at 2 uA as pair 1, so gm2 =
+gm1 (+-4 %); 100 um2 only: its gate loads TAP, a pole in
+the loop (4x the area cost 18 deg of margin); bulk at VDD:
+body effect lifts S2 to ~0.75 V over TAP ~ 80 mV} 1440 365 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 450 0 0 {name=M2A L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 420 0 0 {name=l17 lab=S2}
 C {lab_pin.sym} 1420 480 0 0 {name=l18 lab=DA}
@@ -67,23 +72,27 @@ C {lab_pin.sym} 2120 480 0 0 {name=l22 lab=DB}
 C {lab_pin.sym} 2080 450 0 0 {name=l23 lab=VREFD}
 C {lab_pin.sym} 2120 450 0 0 {name=l24 lab=VDD}
 T {MNA: load mirror diode, 4 uA: lvt at W/L = 8 keeps DA
-~0.45-0.6 V, so pair 2 keeps Vsd - Vdsat >= 0.1 V at
-ff_1v98_85c} 40 815 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+~0.46-0.56 V (pair 2 Vsd - Vdsat >= 90 mV at ff_1v98_85c);
+128 um2 for matching; its gates (~1.2 pF) through
+1/gm + RDA put the mirror's pole-zero doublet at ~5.5 MHz,
+2.5x the loop crossing (costs ~8 deg, bench stability)} 40 815 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MNA L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l25 lab=DA}
-C {lab_pin.sym} 20 930 0 0 {name=l26 lab=VSS}
+C {lab_pin.sym} 20 930 0 0 {name=l26 lab=SNA}
 C {lab_pin.sym} -20 900 0 0 {name=l27 lab=DA}
 C {lab_pin.sym} 20 900 0 0 {name=l28 lab=VSS}
-T {MNB: load mirror output: matched to MNA; L = 1 keeps its
-drain capacitance (the first stage's output node) small} 740 835 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=MNB L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MNB: load mirror output: matched to MNA (separate
+instance); with RDA/RDB its Vt mismatch reaches VOUT at
+~13 mV/mV (24 undegenerated)} 740 835 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 900 0 0 {name=MNB L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l29 lab=DB}
-C {lab_pin.sym} 720 930 0 0 {name=l30 lab=VSS}
+C {lab_pin.sym} 720 930 0 0 {name=l30 lab=SNB}
 C {lab_pin.sym} 680 900 0 0 {name=l31 lab=DA}
 C {lab_pin.sym} 720 900 0 0 {name=l32 lab=VSS}
-T {MN2: stage 2, 6 uA: six 2/1 fingers of the mirror's, so
-DB sits at DA with no systematic offset; gm ~115 uS puts
-its pole at ~3x the loop crossing into 2 pF} 1440 815 0 0 0.15 0.15 {}
+T {MN2: stage 2, 6 uA: its Vgs (~0.51 V) equals the
+mirror's Vgs + I*RDA, so DB sits at DA and the systematic
+offset is ~1 mV; gm ~115 uS puts its pole at ~3x the loop
+crossing into 2 pF} 1440 815 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 900 0 0 {name=MN2 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 1420 930 0 0 {name=l34 lab=VSS}
@@ -97,6 +106,28 @@ C {lab_pin.sym} 2120 870 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 2120 930 0 0 {name=l38 lab=VOUT}
 C {lab_pin.sym} 2080 900 0 0 {name=l39 lab=PB}
 C {lab_pin.sym} 2120 900 0 0 {name=l40 lab=VDD}
+T {RDA: mirror degeneration, ~10 kohm: gm*R ~0.8 halves the
+mirror's Vt mismatch at VOUT; its 40 mV drop is what pair 2's
+headroom at ff_1v98_85c allows; W = 1 um (30 um2): its own
+mismatch, which the kit does not model, is ~1 mV at VOUT
+if poly matches to ~1 %um (an estimate, not a kit figure)} 20 1685 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RDA W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l58 lab=SNA}
+C {lab_pin.sym} 0 1830 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} -20 1800 0 0 {name=l60 lab=VSS}
+T {RDB: matched to RDA (separate instance)} 720 1755 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1800 0 0 {name=RDB W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1770 0 0 {name=l61 lab=SNB}
+C {lab_pin.sym} 700 1830 0 0 {name=l62 lab=VSS}
+C {lab_pin.sym} 680 1800 0 0 {name=l63 lab=VSS}
+T {CwSNA: estimated wire load} 1420 1755 0 0 0.15 0.15 {}
+C {capa.sym} 1400 1800 0 0 {name=CwSNA value=5f}
+C {lab_pin.sym} 1400 1770 0 0 {name=l64 lab=SNA}
+C {lab_pin.sym} 1400 1830 0 0 {name=l65 lab=VSS}
+T {CwSNB: estimated wire load} 1770 1755 0 0 0.15 0.15 {}
+C {capa.sym} 1750 1800 0 0 {name=CwSNB value=5f}
+C {lab_pin.sym} 1750 1770 0 0 {name=l66 lab=SNB}
+C {lab_pin.sym} 1750 1830 0 0 {name=l67 lab=VSS}
 T {RZ: nulling resistor, 130 kohm: its LHP zero (~8 MHz)
 sits near the output pole and adds ~8 deg of phase
 margin; body to VSS} 20 1265 0 0 0.15 0.15 {}
