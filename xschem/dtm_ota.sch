@@ -56,17 +56,18 @@ C {lab_pin.sym} 720 420 0 0 {name=l13 lab=S1}
 C {lab_pin.sym} 720 480 0 0 {name=l14 lab=DB}
 C {lab_pin.sym} 680 450 0 0 {name=l15 lab=OUTY}
 C {lab_pin.sym} 720 450 0 0 {name=l16 lab=VDD}
-T {M2A: pair 2 (-): W/L = 25 at 2 uA as pair 1, so gm2 =
-gm1 (+-4 %); 100 um2 only: its gate loads TAP, a pole in
-the loop (4x the area cost 18 deg of margin); bulk at VDD:
+T {M2A: pair 2 (-): the same device as pair 1 (W 100 L 4, 400 um2,
+W/L = 25 at 2 uA), so gm2 = gm1 and the pairs' nonlinearities match;
+its gate capacitance on TAP is cancelled by dtm_rnet's lead capacitor
+CLEAD (without it 400 um2 cost 18 deg of margin); bulk at VDD:
 body effect lifts S2 to ~0.75 V over TAP ~ 80 mV} 1440 365 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 450 0 0 {name=M2A L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 450 0 0 {name=M2A L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 420 0 0 {name=l17 lab=S2}
 C {lab_pin.sym} 1420 480 0 0 {name=l18 lab=DA}
 C {lab_pin.sym} 1380 450 0 0 {name=l19 lab=TAP}
 C {lab_pin.sym} 1420 450 0 0 {name=l20 lab=VDD}
 T {M2B: pair 2 (+): matched to M2A} 2140 405 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 450 0 0 {name=M2B L=2 W=50 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 450 0 0 {name=M2B L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 420 0 0 {name=l21 lab=S2}
 C {lab_pin.sym} 2120 480 0 0 {name=l22 lab=DB}
 C {lab_pin.sym} 2080 450 0 0 {name=l23 lab=VREFD}

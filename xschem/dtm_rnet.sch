@@ -260,3 +260,9 @@ C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RQ20 W=0.69 L=46 model=res_high
 C {lab_pin.sym} 0 220 0 0 {name=l904 lab=VREF}
 C {lab_pin.sym} 0 280 0 0 {name=l905 lab=Q0}
 C {lab_pin.sym} -20 250 0 0 {name=l906 lab=VSS}
+T {CLEAD: lead capacitor across the divider's top (VOUT to TAP), ~100 fF (7 x 7 um MIM): its zero cancels the pole of
+TAP's 41 kohm with the amplifier's pair-2 gate capacitance (~0.8 pF at 400 um2), so pair 2 can be as large as pair 1 for
+matching; bottom plate on VOUT, the low-impedance side. Only the VOUT divider has one: VREFD is static.} 1020 535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CLEAD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 0 {name=l950 lab=TAP}
+C {lab_pin.sym} 1000 630 0 0 {name=l951 lab=VOUT}

@@ -77,3 +77,20 @@ rerun 15 times (up to 8 at once) gave the same figure each time with the same nu
 points; the first run had a different count. Cause not found: the only part outside ngspice's
 own solver is the Icarus co-simulation. What was done: every whole-circuit deck now fails
 outright if DONE falls or RSTG rises after DONE, so such a run can never pass as a figure.
+
+## Amplifier: load mirror and pairs dominate the untrimmed offset
+After the core's resize the whole circuit still gave 72 mV rms before trim. The amplifier's
+load mirror (nfet_01v8_lvt W 8 L 1) reached VOUT at 24 mV per mV of its Vt mismatch. Fix
+(dtm_ota): mirror W 32 L 4 with 10 kΩ res_high_po source degeneration (13 mV per mV, 6 mV
+rms each), pair 1 at 400 µm²: amplifier share 71 → 21 mV rms (per-device sensitivity, tt,
+schematic). Three attempts on the way failed:
+- both pairs at 400 µm² cost 18° of phase margin (73 → 55° at tt): pair 2's gate capacitance
+  (~0.8 pF) on TAP's 41 kΩ made a pole near 5 MHz inside the loop;
+- the L = 4 mirror alone left +14 to +18 mV of systematic offset: the second stage's Vgs
+  (0.51 V) no longer equalled the mirror's (0.47 V); the degeneration resistors lift the
+  mirror's drain by the difference (-1.4 mV left at tt);
+- a larger nulling resistor (220-300 kΩ) won back only 5° of margin.
+Then a 100 fF lead capacitor across the top of the VOUT divider (dtm_rnet, CLEAD) cancelled
+the TAP pole, and pair 2 was made equal to pair 1 (400 µm²): phase margin 64-80° at the
+three corners, bandwidth 1.99 MHz at ss, 85 °C, untrimmed offset 32 mV rms over the ten
+samples (sign-off run, schematic).
