@@ -1,82 +1,12 @@
 * linearity: the K*V1*V2 surface of dewtrim_multiplier on a 9 x 9 grid, whole circuit
 *
-* Supply ramp, calibration at common mode; from 45 us, V1 steps through -200..+200 mV in 50 mV
-* levels, 27 us each, and V2 runs through the same nine levels, 3 us each, within every V1
-* level (a staircase repeated). VOUT - VREF is averaged over the last 1 us of each point and the
-* grid written to grid.txt (columns point v1 v2 vo, volts) for meas/surface.tcl, which fits
-* K*V1*V2 + c0 and prints error_pct (largest error as % of the fitted full scale).
+* Supply ramp, calibration at common mode, the clock running; the grid of benches/grid.spice
+* from 45 us (after DONE). meas/surface.tcl fits K*V1*V2 + c0 on grid.txt and prints
+* error_pct (largest error as % of the fitted full scale).
 
 .param nclk = 1e6
-.param vcm = 0.9
+.param tg = 45u tmax = 20n
 .model dtm_cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dtm_cal_cosim.vvp"]
 .include $ROOT/spice/dtm_top.spice
-
-* generators: g1 (V1) nine levels of 27 us; g2 (V2) nine levels of 3 us repeated every 27 us
-vg1 g1 0 pwl(0 0 45u 0 45.1u -0.2 72u -0.2 72.1u -0.15 99u -0.15 99.1u -0.1 126u -0.1
-+ 126.1u -0.05 153u -0.05 153.1u 0 180u 0 180.1u 0.05 207u 0.05 207.1u 0.1 234u 0.1
-+ 234.1u 0.15 261u 0.15 261.1u 0.2 300u 0.2)
-vg2 g2 0 pwl(0 0 0.1u -0.2 3u -0.2 3.1u -0.15 6u -0.15 6.1u -0.1 9u -0.1 9.1u -0.05
-+ 12u -0.05 12.1u 0 15u 0 15.1u 0.05 18u 0.05 18.1u 0.1 21u 0.1 21.1u 0.15 24u 0.15
-+ 24.1u 0.2 26.9u 0.2 27u 0) td=45u r=0
-* differential drive about the common mode
-bs1p s1p 0 v = {vcm} + v(g1)/2
-bs1n s1n 0 v = {vcm} - v(g1)/2
-bs2p s2p 0 v = {vcm} + v(g2)/2
-bs2n s2n 0 v = {vcm} - v(g2)/2
-
-.include $ROOT/benches/harness.spice
-
-.control
-set num_threads=1
-save vdd vout vref done g1 g2 rstg
-tran 5n 288u 0 20n
-let vh = vdd[length(vdd)-1] / 2
-let vo = v(vout) - v(vref)
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "linearity: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "linearity: DONE rose after the inputs moved"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "linearity: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "linearity: RSTG rose after DONE"
-  quit 1
-end
-let v1 = vector(81)
-let v2 = vector(81)
-let vg = vector(81)
-let i = 0
-while i lt 81
-  let t1 = 45u + 3u * (i + 1) - 0.1u
-  let t0 = t1 - 1u
-  meas tran pv1 find v(g1) at=$&t1
-  meas tran pv2 find v(g2) at=$&t1
-  meas tran pvo avg vo from=$&t0 to=$&t1
-  let v1[i] = pv1
-  let v2[i] = pv2
-  let vg[i] = pvo
-  let i = i + 1
-end
-setplot new
-* the first vector of a new plot is its scale: the point's index
-let point = vector(81)
-let v1 = tran1.v1
-let v2 = tran1.v2
-let vo = tran1.vg
-set wr_vecnames
-set wr_singlescale
-wrdata grid.txt v1 v2 vo
-.endc
+.include $ROOT/benches/grid.spice
 .end

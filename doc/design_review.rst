@@ -36,5 +36,8 @@ What was done: the gates have no DC path after DONE, so the IP must be recalibra
 (a release of RST_N) within a stated interval. The hold bench's stress case (one extra
 switch junction on one gate, 100 % leakage mismatch, ff_1v98_85c) sets that interval from
 the locked hold limit: 5 mV over 1 ms. The common droop over the same millisecond is a
-fraction of a millivolt of gate voltage. K and linearity at the end of the interval at
-ff_1v98_85c are not simulated yet and stand on the pending list.
+fraction of a millivolt of gate voltage. At the end of the interval at ff_1v98_85c the hold
+bench measures K again from the four full-scale points (figures k_end_nominal_per_v and
+k_end_stress_per_v), and the project's own row ``linearity_after_hold`` (bench ``holdlin``:
+the 9 x 9 grid from 1.06 ms, clock stopped, gmin = 1e-15) holds the linearity error to the
+specification's 3 %. The interval is stated with the ports in the README.

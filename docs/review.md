@@ -14,7 +14,7 @@ spec/table.md), on the schematic: no block is drawn yet. Where a test is not bui
 | R5 kickback on an unequal VREF | 2 pF MIM on VREF; 200 kΩ in series with each comparator gate (the 40:1 source-resistance ratio made the common kick differential) | startup prints kick_vout_mv and kick_vref_mv around the first decision at every corner | trimmed offset within ±1.4 mV at the three corners |
 | R6 SAR residual and LSB | half-unit element steered by DONE so the search rounds; unit current from the I0 replica (NBD); units of 25 µm² | dacstep bench: LSB, span and DNL at every corner and over ten samples (rows trim_dnl, trim_span_low/high); offset_trimmed rows | DNL ≤ 0.23 LSB over the samples; span −124/+121 mV worst (ss); trimmed offset within ±3.1 mV |
 | R7 the hold row could not fail | hold bench's stress case (one extra kit diode of a switch junction on GA1) and gmin = 1e-15; figure is the worse case | hold at ff_1v98_85c, nominal and ten samples | −3.10 mV nominal, −3.13 mV worst sample (limit ±5); nominal case alone ≈ 0 |
-| R8 gates droop after DONE | superseded: the second review (case 1) showed that a VGOFF holding the switches near conduction rectifies correlated inputs; the switches now turn off at VSS, the gates have no DC path, and the IP is recalibrated within a stated interval (1 ms at 85 °C, from the hold row) | holdsine (row offset_drift_sine); hold bench's k_end figures | mean drift ≤ 0.54 mV over 1 ms with 200 mV sines; K after the millisecond equals K before. The datasheet's equilibrium operating point and the long hold record are not built (pending: datasheet) |
+| R8 gates droop after DONE | superseded: the second review (case 1) showed that a VGOFF holding the switches near conduction rectifies correlated inputs; the switches now turn off at VSS, the gates have no DC path, and the IP is recalibrated within a stated interval (1 ms at 85 °C, from the hold row) | holdsine (row offset_drift_sine); holdlin (row linearity_after_hold); hold bench's k_end figures | mean drift ≤ 0.54 mV over 1 ms with 200 mV sines; linearity after the millisecond at ff_1v98_85c as before it; K after the millisecond equals K before. The datasheet's equilibrium operating point and the long hold record are not built (pending: datasheet) |
 | R9 K over temperature | one model bin (L = 4) for squarers, loads and mirrors; no resistive load on the core; Vov0 slope from the bias's res_high_po drop, kept as first drawn since ktemp met it | ktemp at the three corners, whole circuit, 0/27/85 °C | −0.08 to +0.19 dB (limit ±1) |
 | R10 gain of 2 cannot give K = 10 | amplifier gain 11.5 by the divider (21 + 2 units) | k_typical, linearity, bandwidth | K 10.11 /V; linearity ≤ 0.33 %; bandwidth 1.99 MHz |
 | R11 inputs stored during reset | every whole-circuit bench holds the inputs at common mode until after DONE and quits if DONE rose later than the inputs move | multiply, linearity, thd, bandwidth, hold, holdsine | every bench found DONE before its inputs moved |
