@@ -94,3 +94,33 @@ Then a 100 fF lead capacitor across the top of the VOUT divider (dtm_rnet, CLEAD
 the TAP pole, and pair 2 was made equal to pair 1 (400 µm²): phase margin 64-80° at the
 three corners, bandwidth 1.99 MHz at ss, 85 °C, untrimmed offset 32 mV rms over the ten
 samples (sign-off run, schematic).
+
+## Amplifier, first cut: tail and second-stage currents low
+Mirroring PB by width alone (W 8 or 14 against the W 2 diode, one finger each) gave 2.65 µA
+and 2.2 µA instead of 4 and 7 (scratch decks of dtm_ota with dtm_bias, tt, schematic).
+Cause: pfet_01v8's threshold depends on the finger width. Fix: every mirror is a whole number
+of the reference's 2 µm fingers.
+
+## Amplifier, first cut: pair 2 in triode at ff_1v98_85c
+With an nfet_01v8 load mirror the drains of pair 2 sat at 0.61 V, above its sources less a
+Vdsat (Vsd - Vdsat = -58 mV), gm fell 20 % and VOUT's offset was -198 mV. Cause: VREFD and
+TAP sit near 85 mV, so pair 2's sources are only about 0.7 V up. Fix: an nfet_01v8_lvt mirror
+at low Vgs (+98 mV of margin at ff).
+
+## Amplifier, first cut: -31 mV at VOUT, then too little phase margin
+The second stage was sized for 7 µA but the divider took about 2.3 µA of it (-31 mV offset);
+fix: 8 µA source and density-matched second-stage fingers (≤ 6 mV). Cc of 0.5 pF put the loop
+crossing at 0.87 MHz; at 0.16 pF the margin was 54-60° with a 7 kΩ nulling resistor; fix:
+130 kΩ (68-75°).
+
+## Gain divider: K at the bottom of its window
+With G = 10.5 (2 units below the tap, 19 above) K came out near 9.5 /V, then 9.63 /V with
+G = 11 (whole circuit, tt, schematic): the core's gain at ±200 mV is 0.926 per volt squared,
+below its small-signal 0.957, and the pairs' gm ratio is 0.96. Fix: G = 11.5 (21 units above
+the tap): K = 10.07 /V, and 10.11 /V after the amplifier's resize.
+
+## stability bench: optran with a supply ramp
+ngspice 45's optran with a 10 µs supply ramp left dtm_bias in a wrong state (IREF node 0.33 V,
+VOUT 0.12 V), while 20 µs ramps and a step were fine. Fix: the bench ramps the supply in a
+transient and then checks that the AC operating point equals the ramped state within 2 mV
+(it quits otherwise).
