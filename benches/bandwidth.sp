@@ -26,34 +26,12 @@ vs2p s2p 0 pwl(0 {vcm} 45u {vcm} 45.1u {vcm+0.1})
 vs2n s2n 0 pwl(0 {vcm} 45u {vcm} 45.1u {vcm-0.1})
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 45u
 
 .control
 set num_threads=1
 save vdd vout vref done v1p v1n rstg
 tran 2n 70u 0 5n
-let vh = vdd[length(vdd)-1] / 2
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "bandwidth: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "bandwidth: DONE rose after the inputs moved"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "bandwidth: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "bandwidth: RSTG rose after DONE"
-  quit 1
-end
 linearize
 let v1 = v(v1p) - v(v1n)
 let vo = v(vout) - v(vref)
@@ -61,4 +39,5 @@ set wr_vecnames
 set wr_singlescale
 wrdata tones.txt v1 vo
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end

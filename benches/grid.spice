@@ -14,6 +14,7 @@
 .csparam tg = {tg}
 .csparam tstop = {tg + 243u}
 .csparam tmax = {tmax}
+.csparam t_inputs = {tg}
 
 * generators: g1 (V1) nine levels of 27 us; g2 (V2) nine levels of 3 us repeated every 27 us
 vg1 g1 0 pwl(0 0 0.1u -0.2 27u -0.2 27.1u -0.15 54u -0.15 54.1u -0.1 81u -0.1
@@ -34,30 +35,7 @@ bs2n s2n 0 v = {vcm} - v(g2)/2
 set num_threads=1
 save vdd vout vref done g1 g2 rstg
 tran 5n $&tstop 0 $&tmax
-let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "linearity: DONE did not rise"
-  quit 1
-end
-if t_done gt tg - 1u
-  echo "linearity: DONE rose after the inputs moved"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "linearity: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "linearity: RSTG rose after DONE"
-  quit 1
-end
 let v1 = vector(81)
 let v2 = vector(81)
 let vg = vector(81)
@@ -83,3 +61,4 @@ set wr_vecnames
 set wr_singlescale
 wrdata grid.txt v1 v2 vo
 .endc
+.include $ROOT/benches/fsmdone.spice

@@ -29,35 +29,13 @@ vs2n s2n 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm-b/2} 1.07m {vcm-b/2} 1.0701m {vc
 + 1.08m {vcm+b/2} 1.0801m {vcm-b/2} 1.09m {vcm-b/2} 1.0901m {vcm+b/2})
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 44.5u
 
 .control
 set num_threads=1
 save vdd vout vref done clk rstg
 tran 10n 1.1m 0 0.5u
-let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "hold: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "hold: DONE rose after the clock stopped"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "hold: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "hold: RSTG rose after DONE"
-  quit 1
-end
 meas tran vo_a avg vo from=50u to=60u
 meas tran vo_b avg vo from=1.05m to=1.06m
 let vo_start_mv = 1e3 * vo_a
@@ -71,4 +49,5 @@ meas tran o_mm avg vo from=1.097m to=1.1m
 let k_end_per_v = (o_pp - o_pm - o_mp + o_mm) / (4 * 0.2 * 0.2)
 print k_end_per_v
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end

@@ -23,35 +23,13 @@ vs2p s2p 0 sin({vcm} 0.1 10k 50u)
 vs2n s2n 0 sin({vcm} -0.1 10k 50u)
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 44.5u
 
 .control
 set num_threads=1
 save vdd vout vref done rstg
 tran 10n 1.1m 0 0.5u
-let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "holdsine: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "holdsine: DONE rose after the clock stopped"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "holdsine: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "holdsine: RSTG rose after DONE"
-  quit 1
-end
 meas tran m_a avg vo from=100u to=200u
 meas tran m_b avg vo from=1.0m to=1.1m
 let mean_start_mv = 1e3 * m_a
@@ -59,4 +37,5 @@ let mean_end_mv = 1e3 * m_b
 let drift_mv = mean_end_mv - mean_start_mv
 print mean_start_mv mean_end_mv drift_mv
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end

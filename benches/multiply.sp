@@ -22,6 +22,7 @@ vs2n s2n 0 pwl(0 {vcm} 45u {vcm} 45.1u {vcm-b/2} 55u {vcm-b/2} 55.1u {vcm+b/2}
 + 65u {vcm+b/2} 65.1u {vcm-b/2} 75u {vcm-b/2} 75.1u {vcm+b/2})
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 45u
 
 .control
 set num_threads=1
@@ -35,30 +36,7 @@ save vdd vout vref done rstg
 + @m.xdut.xcore.xmpao.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmpao.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xmpbo.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmpbo.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5n 85u 0 20n
-let vh = vdd[length(vdd)-1] / 2
 let vo = v(vout) - v(vref)
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "multiply: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "multiply: DONE rose after the inputs moved"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "multiply: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "multiply: RSTG rose after DONE"
-  quit 1
-end
 meas tran o_pp avg vo from=52u to=55u
 meas tran o_pm avg vo from=62u to=65u
 meas tran o_mp avg vo from=72u to=75u
@@ -81,4 +59,5 @@ end
 let headroom_mv = 1e3 * hr
 print headroom_mv
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end

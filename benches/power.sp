@@ -15,34 +15,12 @@ vs2p s2p 0 0.9
 vs2n s2n 0 0.9
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 45u
 
 .control
 set num_threads=1
 save vdd done i(vsup) rstg
 tran 5n 55u 0 20n
-let vh = vdd[length(vdd)-1] / 2
-meas tran t_done when v(done)=vh rise=1
-if t_done lt 11u
-  echo "power: DONE did not rise"
-  quit 1
-end
-if t_done gt 44u
-  echo "power: DONE rose after 44 us, inside the window"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "power: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "power: RSTG rose after DONE"
-  quit 1
-end
 let p = -v(vdd) * i(vsup)
 meas tran p_avg avg p from=45u to=55u
 meas tran i_avg avg i(vsup) from=45u to=55u
@@ -50,4 +28,5 @@ let total_uw = 1e6 * p_avg
 let idd_ua = -1e6 * i_avg
 print total_uw idd_ua
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end

@@ -21,6 +21,7 @@ vs2p s2p 0 0.9
 vs2n s2n 0 0.9
 
 .include $ROOT/benches/harness.spice
+.csparam t_inputs = 1
 
 .control
 set num_threads=1
@@ -31,23 +32,6 @@ let vo = v(vout) - v(vref)
 meas tran t_done when v(done)=vh rise=1
 meas tran t_rstg when v(rstg)=vh fall=1
 meas tran t_trial1 when v(cmpen)=vh rise=1
-if t_done lt 11u
-  echo "startup: DONE did not rise after the release of RST_N"
-  quit 1
-end
-* the FSM stays done: DONE high and RSTG low from 1 us after DONE to the end
-let t_chk = t_done + 1u
-let t_end = time[length(time)-1]
-meas tran done_min min v(done) from=$&t_chk to=$&t_end
-meas tran rstg_max max v(rstg) from=$&t_chk to=$&t_end
-if done_min lt vh
-  echo "startup: DONE fell after it rose"
-  quit 1
-end
-if rstg_max gt vh
-  echo "startup: RSTG rose after DONE"
-  quit 1
-end
 let t_un0 = t_trial1 - 1.05u
 let t_un1 = t_trial1 - 0.05u
 meas tran vo_un avg vo from=$&t_un0 to=$&t_un1
@@ -83,4 +67,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vdd) v(rstg) v(trim5) v(done) v(vout) v(vref)
 .endc
+.include $ROOT/benches/fsmdone.spice
 .end
