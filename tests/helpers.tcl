@@ -97,17 +97,24 @@ proc errcode {script} {
     return "no error"
 }
 
-# A bad-input run: exit 1, nothing on stdout, and stderr holding one line that starts with
-# 'PROG: error:' and matches the pattern. Returns "ok" or what was wrong.
-proc bad_run {prog pattern args} {
+# Run a command and check its exit status and that it printed nothing on stdout. Returns a
+# list: the run (see run) and the problems found so far.
+proc run_checked {prog status args} {
     set r [run $prog {*}$args]
     set problems {}
-    if {[dict get $r status] != 1} {
+    if {[dict get $r status] != $status} {
         lappend problems "exit [dict get $r status]"
     }
     if {[dict get $r out] ne ""} {
         lappend problems "stdout '[dict get $r out]'"
     }
+    list $r $problems
+}
+
+# A bad-input run: exit 1, nothing on stdout, and stderr holding one line that starts with
+# 'PROG: error:' and matches the pattern. Returns "ok" or what was wrong.
+proc bad_run {prog pattern args} {
+    lassign [run_checked $prog 1 {*}$args] r problems
     set err [dict get $r err]
     if {![string match "$prog: error: *" $err] || [llength [split $err \n]] != 1} {
         lappend problems "stderr '$err'"
@@ -119,14 +126,7 @@ proc bad_run {prog pattern args} {
 
 # A usage run: exit 2, nothing on stdout, stderr naming the problem and the usage line.
 proc usage_run {prog args} {
-    set r [run $prog {*}$args]
-    set problems {}
-    if {[dict get $r status] != 2} {
-        lappend problems "exit [dict get $r status]"
-    }
-    if {[dict get $r out] ne ""} {
-        lappend problems "stdout '[dict get $r out]'"
-    }
+    lassign [run_checked $prog 2 {*}$args] r problems
     if {![regexp "\nusage: tclsh meas/$prog.tcl " [dict get $r err]]} {
         lappend problems "stderr '[dict get $r err]'"
     }
