@@ -102,7 +102,7 @@ signed off while a row stands there.
 | VREF | out | VDD/2 from the bias string, 2 pF on chip |
 | IREF | in | 1 µA into the IP |
 | CLK | in | 1 MHz calibration clock; may stop after DONE |
-| RST_N | in | low during the supply ramp; each release recalibrates (DONE 28 cycles after the release) |
+| RST_N | in | low during the supply ramp; each release recalibrates (DONE 28 cycles after the release); release it again at least every 1 ms at 85 °C (below) |
 | DONE | out | high once the trim is set |
 
 The squarer gates have no DC path once calibrated: junction leakage moves them. **Recalibrate
