@@ -21,7 +21,7 @@ proc cmdbench::env {name} {
 }
 
 # Write and run one deck. deck: path under the project root; name: the run's name;
-# extra: lines put after the deck's body (before its .end is irrelevant: ngspice reads on);
+# extra: lines put after the deck's body (whose .end is cut) and before a new .end;
 # want: the figure names that must appear. Returns a dict name -> value of every figure.
 proc cmdbench::run {deck name extra want {timeout 1800}} {
     variable root
@@ -49,6 +49,18 @@ proc cmdbench::run {deck name extra want {timeout 1800}} {
     if {[catch {exec {*}$cmd >/dev/null 2>@1} msg opts]} {
         error "cmdbench: ngspice on $name failed ([string trim $msg]); see $log"
     }
+    set figures [cmdbench::figures $log]
+    foreach w $want {
+        if {![dict exists $figures $w]} {
+            error "cmdbench: run $name printed no $w; see $log"
+        }
+    }
+    return $figures
+}
+
+# The figures an ngspice log printed as "name = number" (meas, print, echo), as a dict; a later
+# line of the same name wins.
+proc cmdbench::figures {log} {
     set figures [dict create]
     set f [open $log]
     foreach line [split [read $f] \n] {
@@ -58,11 +70,6 @@ proc cmdbench::run {deck name extra want {timeout 1800}} {
         }
     }
     close $f
-    foreach w $want {
-        if {![dict exists $figures $w]} {
-            error "cmdbench: run $name printed no $w; see $log"
-        }
-    }
     return $figures
 }
 

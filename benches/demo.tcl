@@ -6,18 +6,12 @@
 # K, the offset before and after trim, the trim code and DONE's cycle; draws OUT_DIR/startup.png
 # from the startup run's startup.txt with gnuplot. A missing file or figure is an error.
 
+source [file join [file dirname [file normalize [info script]]] cmdbench.tcl]
+
 proc figures {dir} {
     set log [file join $dir run.log]
     if {![file readable $log]} { error "demo: no run log $log" }
-    set f [open $log]
-    set d [dict create]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v]} {
-            dict set d $k $v
-        }
-    }
-    close $f
-    return $d
+    cmdbench::figures $log
 }
 
 proc need {d k} {

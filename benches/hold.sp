@@ -7,26 +7,18 @@
 *   vo_start_mv  VOUT - VREF averaged over 50-60 us
 *   vo_end_mv    VOUT - VREF averaged over 1.05-1.06 ms
 *   drift_mv     vo_end_mv - vo_start_mv
-*   k_end_per_v  K from the four full-scale points applied after the millisecond (1.06-1.10 ms,
-*                10 us each, as the multiply bench), still with the clock stopped: the gain at
-*                the end of the recalibration interval (second review, case 2)
+*   k_per_v      K from the four full-scale points of benches/fourpoints.spice applied after
+*                the millisecond (from 1.06 ms), still with the clock stopped: the gain at the
+*                end of the recalibration interval (second review, case 2)
 * The hold bench (benches/hold.tcl) runs this deck twice: as it is, and with one extra kit
 * diode the size of a reset switch's floating-side junction on one squarer gate (the stress
 * case of architecture, Budgets: Hold), and reports the worse drift.
 
 .param nclk = 45
-.param a = 0.2 b = 0.2 vcm = 0.9
+.param t4 = 1.06m
 .option gmin=1e-15
 .model dtm_cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dtm_cal_cosim.vvp"]
 .include $ROOT/spice/dtm_top.spice
-
-* inputs at common mode to 1.06 ms, then (+A,+B), (+A,-B), (-A,+B), (-A,-B), 10 us each
-vs1p s1p 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm+a/2} 1.08m {vcm+a/2} 1.0801m {vcm-a/2})
-vs1n s1n 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm-a/2} 1.08m {vcm-a/2} 1.0801m {vcm+a/2})
-vs2p s2p 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm+b/2} 1.07m {vcm+b/2} 1.0701m {vcm-b/2}
-+ 1.08m {vcm-b/2} 1.0801m {vcm+b/2} 1.09m {vcm+b/2} 1.0901m {vcm-b/2})
-vs2n s2n 0 pwl(0 {vcm} 1.06m {vcm} 1.0601m {vcm-b/2} 1.07m {vcm-b/2} 1.0701m {vcm+b/2}
-+ 1.08m {vcm+b/2} 1.0801m {vcm-b/2} 1.09m {vcm-b/2} 1.0901m {vcm+b/2})
 
 .include $ROOT/benches/harness.spice
 .csparam t_inputs = 44.5u
@@ -42,12 +34,7 @@ let vo_start_mv = 1e3 * vo_a
 let vo_end_mv = 1e3 * vo_b
 let drift_mv = vo_end_mv - vo_start_mv
 print vo_start_mv vo_end_mv drift_mv
-meas tran o_pp avg vo from=1.067m to=1.07m
-meas tran o_pm avg vo from=1.077m to=1.08m
-meas tran o_mp avg vo from=1.087m to=1.09m
-meas tran o_mm avg vo from=1.097m to=1.1m
-let k_end_per_v = (o_pp - o_pm - o_mp + o_mm) / (4 * 0.2 * 0.2)
-print k_end_per_v
 .endc
+.include $ROOT/benches/fourpoints.spice
 .include $ROOT/benches/fsmdone.spice
 .end

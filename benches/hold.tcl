@@ -12,14 +12,14 @@
 source [file join [file dirname [file normalize [info script]]] cmdbench.tcl]
 
 cmdbench::main {
-    set nom [cmdbench::run benches/hold.sp hold_nominal {} {drift_mv k_end_per_v}]
+    set nom [cmdbench::run benches/hold.sp hold_nominal {} {drift_mv k_per_v}]
     set str [cmdbench::run benches/hold.sp hold_stress {
         "* stress case: one switch junction's worth of extra leakage on GA1"
         "xdstress 0 xdut.xcore.ga1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1218 perim=1.42"
-    } {drift_mv k_end_per_v}]
+    } {drift_mv k_per_v}]
     set dn [dict get $nom drift_mv]
     set ds [dict get $str drift_mv]
     set worse [expr {abs($ds) >= abs($dn) ? $ds : $dn}]
     list drift_nominal_mv $dn drift_stress_mv $ds drift_mv $worse \
-        k_end_nominal_per_v [dict get $nom k_end_per_v] k_end_stress_per_v [dict get $str k_end_per_v]
+        k_end_nominal_per_v [dict get $nom k_per_v] k_end_stress_per_v [dict get $str k_per_v]
 }
