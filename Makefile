@@ -8,11 +8,15 @@
 #   make demo     the whole circuit at typical, from the supply ramp to the product:
 #                 prints K, the offset before and after trim and DONE's cycle, and writes
 #                 build/demo/startup.png
+#   make layout   the drawn core -> build/layout/dtm_core.gds (Magic, the kit's generators)
+#   make layout-png  doc/dtm_core_layout.png from that GDS (KLayout's Python module)
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
 LEAVES     := dtm_core dtm_bias dtm_ota dtm_rnet dtm_dac dtm_comp
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,7 +24,7 @@ COSIM      := build/cosim/dtm_cal_cosim.vvp
 RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
-.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean
+.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png
 all: netlist cosim
 
 check-tools:
@@ -63,6 +67,20 @@ demo: netlist cosim check-demo-tools
 	signoff sim signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
 	  $(DEMO_RUN).multiply/spec/multiply/tt_1v80_27c build/demo
+
+# The script is rerun from scratch: Magic would read an old dtm_core.mag back (labels doubled).
+layout:
+	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/dtm_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtm_core.tcl \
+	  </dev/null >magic.log 2>&1 || { cat magic.log >&2; exit 1; }
+	@test -s build/layout/dtm_core.gds || { cat build/layout/magic.log >&2; \
+	  echo "layout: magic wrote no build/layout/dtm_core.gds" >&2; exit 1; }
+	@echo "layout: wrote build/layout/dtm_core.gds"
+
+layout-png: layout
+	$(PYTHON_EXE) layout/dtm_core_png.py build/layout/dtm_core.gds doc/dtm_core_layout.png
 
 clean:
 	rm -rf build spec

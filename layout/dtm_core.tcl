@@ -3,6 +3,7 @@
 drc off
 snap internal
 load dtm_core -silent
+cellname delete (UNNAMED)
 select top cell
 
 # Paint one rectangle (um)
