@@ -124,3 +124,23 @@ ngspice 45's optran with a 10 µs supply ramp left dtm_bias in a wrong state (IR
 VOUT 0.12 V), while 20 µs ramps and a step were fine. Fix: the bench ramps the supply in a
 transient and then checks that the AC operating point equals the ramped state within 2 mV
 (it quits otherwise).
+
+## dtm_core layout: contact rows too close where a tap strip met the guard ring
+The first DRC run of the drawn core (KLayout and Magic) found licon and mcon spacing errors
+where the sinks' tap strips joined the ring. Cause: each strip's contact row began 0.2 µm
+inside its own end, 0.115 µm from the ring's contact row, so Magic cut two arrays too close
+together. Fix: every strip that meets the ring now starts on the ring's outer edge, so the
+contact areas overlap and Magic cuts them as one array.
+
+## dtm_core layout: metal4 notches beside the via4 landings
+The same run found metal4 spacing errors (met4.2, met4.5b) just below the first row of units.
+Cause: the via4 landing (1.3 µm) was wider than the 1.2 µm column wire, and its corners stood
+0.14 µm from the wide top plate above. Fix: the landing is drawn exactly the width of the wire.
+
+## dtm_core layout: gate tracks coupled the gates to each other
+The first LVS-clean extraction gave the four gates 141.3 to 145.8 fF, and 9.7 to 10.1 fF from
+each gate to its neighbour. Cause: the four metal3 tracks that join each gate's two columns
+ran side by side over the full width, 0.5 µm apart, so the inner two saw two neighbours and
+the outer two saw one. Fix: a VSS shield on both sides of every track, which brings the four
+gates to 148.2 to 148.7 fF with under 2 fF between any two (`signoff extract
+signoff/dtm_core.toml`, 2026-12-25).
