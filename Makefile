@@ -55,7 +55,7 @@ meas-test:
 	@command -v tclsh >/dev/null || { echo "missing tool: tclsh" >&2; exit 1; }
 	tclsh tests/all.tcl
 
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 

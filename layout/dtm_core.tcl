@@ -86,6 +86,8 @@ set unit    [device sky130_fd_pr__cap_mim_m3_1 w 11 l 11 nx 1 ny 1]
 set cbcap   [device sky130_fd_pr__cap_mim_m3_1 w 7.6 l 7.6 nx 1 ny 1]
 
 # Floor plan
+# The 14.2 um column pitch keeps every MIM 1.34 um from the next unit's metal3 (capm.11).
+# A unit's top plate is centred 0.73 um west of its origin, and the gate wires are centred on it.
 set px 14.2
 set py 13.5
 set gates {GA1 GA2 GB1 GB2 GB2 GB1 GA2 GA1}
@@ -107,7 +109,7 @@ set ysink -52.5
 set ypfet -55.5
 set ring  {-14.0 -71.5 138.0 77.0}
 
-# --- MIM array: 8 x 4 units for the four gates inside a ring of dummies ---
+# --- MIM array, 8 x 4 units for the four gates inside a ring of dummies ---
 for {set i 0} {$i <= 5} {incr i} {
     for {set j 0} {$j <= 9} {incr j} {
         set x [xcol $j]
@@ -169,7 +171,7 @@ foreach net {V1P V1N V2P V2N} {
     pin $net metal3 $x [expr {([lindex $ylist 0] + [lindex $ylist end]) / 2.0}]
 }
 
-# --- Gate columns: each column's top plates joined on metal4, over the bottom dummies on metal5 ---
+# --- Gate columns, top plates joined on metal4 and carried over the bottom dummies on metal5 ---
 set yvia4a [expr {[yrow 1] - 5.305 - 0.79}]
 set yvia4b [expr {[yrow 0] - 5.305 - 1.05}]
 for {set c 0} {$c < 8} {incr c} {
@@ -218,7 +220,7 @@ dict for {g j} $cbgap {
 
     place $switch MR_$g $xg $ysw
 
-    # Bring source and drain up on metal2: the drain to the top of the tracks
+    # Bring source and drain up on metal2, the drain as far as the top track for every gate
     rect metal1 [expr {$xg - 0.335}] [expr {$ysw - 0.055}] [expr {$xg - 0.105}] [expr {$ysw + 0.95}]
     rect metal1 [expr {$xg - 0.90}] [expr {$ysw + 0.55}] [expr {$xg - 0.105}] [expr {$ysw + 0.95}]
     rect metal1 [expr {$xg + 0.105}] [expr {$ysw - 0.055}] [expr {$xg + 0.335}] [expr {$ysw + 0.95}]
@@ -298,7 +300,7 @@ foreach {name net} $sinks {
 rect metal1 1.02 [expr {$ysink + 9.005}] 38.98 [expr {$ysink + 9.4}]
 pin NB metal1 20.0 [expr {$ysink + 9.2}]
 
-# --- Loads and mirrors in one n-well: LX PAd PBo PBd PAo LY ---
+# --- Loads and mirrors in one n-well, LX PAd PBo PBd PAo LY ---
 set pfets {MLX OUTX OUTX MPAd NMA NMA MPBo NMB OUTX MPBd NMB NMB MPAo NMA OUTY MLY OUTY OUTY}
 set k 0
 foreach {name gnet dnet} $pfets {
