@@ -4,265 +4,212 @@ K {}
 V {}
 S {}
 E {}
-T {dtm_rnet: the gain divider of dewtrim_multiplier's amplifier (architecture, dtm_ota block; design review R4).
-Two identical res_high_po dividers of matched unit resistors (separate instances, one W and L): VOUT -> TAP -> VSS and
-VREF -> VREFD -> VSS, 21 units above the tap and 2 below, so TAP = VOUT/G and VREFD = VREF/G with G = 23/2 = 11.5. With the
-pairs' gm ratio (0.96) and the loop gain (35 dB) the amplifier's gain is about 10.9; the core's gain at full scale is 0.926
-per volt squared (its small-signal 0.957 less the compression at +-200 mV), so K is about 10 /V at tt (G = 11 gave 9.63).
-Unit: W = 0.69 (a standard width of the kit), L = 46: 22.2 kohm at tt (24.9 k with res high, 19.2 k with res low); the tap
-impedance 2*21/23 units = 41 kohm (45 k at res high) <= 50 kohm, so the tap pole with pair 2's ~0.2 pF stays >= 8x the loop crossing.
-Each string is 510 kohm: 1.8 uA at mid-supply. The bias block's VDD -> VREF half of the VREF string is 23 of the same units,
-so VREF = VDD/2. The kit's model carries each unit's body capacitance to the B pin (VSS).} -200 -1000 0 0 0.25 0.25 {}
+T {dtm_rnet: matched gain dividers} -200 -1000 0 0 0.4 0.4 {}
+T {VOUT divider: RT20 and RT0-RT19 above the tap, RB0 and RB1 below, so TAP = VOUT/11.5 (G = 23/2).
+Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt (19.2 to 24.9 kohm over the res corners); their body capacitance goes to VSS.
+With the pairs' gm ratio (0.96) and 35 dB of loop gain the amplifier's gain is about 10.9, and the core's 0.926 per volt squared at full scale
+gives K near 10 /V at tt. The tap sees 41 kohm (45 kohm at res high).} 20 -325 0 0 0.15 0.15 {}
+T {VREF divider, twin of the VOUT divider: RQ20 and RQ0-RQ19 above VREFD, RC0 and RC1 below. With the 23 units of dtm_bias above VREF
+the string sets VREF = VDD/2 by matching. Each divider is 510 kohm and carries 1.8 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
+T {CLEAD, 100 fF (7 x 7 um) across the top of the VOUT divider: its zero cancels the pole of TAP's 41 kohm with pair 2's
+0.8 pF of gate, so pair 2 can match pair 1 in area. Bottom plate on VOUT, the low-impedance side.
+The VREF divider needs none because VREFD is static.} 1020 515 0 0 0.15 0.15 {}
+T {Estimated wire loads of TAP and VREFD, the runs to the amplifier's pair 2} 20 855 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -800 0 0 {name=P1 lab=VOUT}
 C {opin.sym} -200 -780 0 0 {name=P2 lab=TAP}
 C {ipin.sym} -200 -760 0 0 {name=P3 lab=VREF}
 C {opin.sym} -200 -740 0 0 {name=P4 lab=VREFD}
 C {iopin.sym} -200 -720 0 0 {name=P5 lab=VSS}
-T {RT0: VOUT divider, unit 2 of 21 above the tap: W = 0.69,
-L = 46, 22.2 kohm} 20 -65 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RT0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=T0}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=T1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {RT1: unit 3 of 21 above} 282.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 262.5 0 0 0 {name=RT1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 262.5 -30 0 0 {name=l4 lab=T1}
 C {lab_pin.sym} 262.5 30 0 0 {name=l5 lab=T2}
 C {lab_pin.sym} 242.5 0 0 0 {name=l6 lab=VSS}
-T {RT2: unit 4 of 21 above} 545 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 525 0 0 0 {name=RT2 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 525 -30 0 0 {name=l7 lab=T2}
 C {lab_pin.sym} 525 30 0 0 {name=l8 lab=T3}
 C {lab_pin.sym} 505 0 0 0 {name=l9 lab=VSS}
-T {RT3: unit 5 of 21 above} 807.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 787.5 0 0 0 {name=RT3 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 787.5 -30 0 0 {name=l10 lab=T3}
 C {lab_pin.sym} 787.5 30 0 0 {name=l11 lab=T4}
 C {lab_pin.sym} 767.5 0 0 0 {name=l12 lab=VSS}
-T {RT4: unit 6 of 21 above} 1070 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1050 0 0 0 {name=RT4 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 -30 0 0 {name=l13 lab=T4}
 C {lab_pin.sym} 1050 30 0 0 {name=l14 lab=T5}
 C {lab_pin.sym} 1030 0 0 0 {name=l15 lab=VSS}
-T {RT5: unit 7 of 21 above} 1332.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1312.5 0 0 0 {name=RT5 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1312.5 -30 0 0 {name=l16 lab=T5}
 C {lab_pin.sym} 1312.5 30 0 0 {name=l17 lab=T6}
 C {lab_pin.sym} 1292.5 0 0 0 {name=l18 lab=VSS}
-T {RT6: unit 8 of 21 above} 1595 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1575 0 0 0 {name=RT6 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1575 -30 0 0 {name=l19 lab=T6}
 C {lab_pin.sym} 1575 30 0 0 {name=l20 lab=T7}
 C {lab_pin.sym} 1555 0 0 0 {name=l21 lab=VSS}
-T {RT7: unit 9 of 21 above} 1857.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1837.5 0 0 0 {name=RT7 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1837.5 -30 0 0 {name=l22 lab=T7}
 C {lab_pin.sym} 1837.5 30 0 0 {name=l23 lab=T8}
 C {lab_pin.sym} 1817.5 0 0 0 {name=l24 lab=VSS}
-T {RT8: unit 10 of 21 above} 2120 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RT8 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l25 lab=T8}
 C {lab_pin.sym} 2100 30 0 0 {name=l26 lab=T9}
 C {lab_pin.sym} 2080 0 0 0 {name=l27 lab=VSS}
-T {RT9: unit 11 of 21 above} 2382.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2362.5 0 0 0 {name=RT9 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2362.5 -30 0 0 {name=l28 lab=T9}
 C {lab_pin.sym} 2362.5 30 0 0 {name=l29 lab=T10}
 C {lab_pin.sym} 2342.5 0 0 0 {name=l30 lab=VSS}
-T {RT10: unit 12 of 21 above} 2645 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2625 0 0 0 {name=RT10 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2625 -30 0 0 {name=l31 lab=T10}
 C {lab_pin.sym} 2625 30 0 0 {name=l32 lab=T11}
 C {lab_pin.sym} 2605 0 0 0 {name=l33 lab=VSS}
-T {RT11: unit 13 of 21 above} 2907.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2887.5 0 0 0 {name=RT11 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2887.5 -30 0 0 {name=l34 lab=T11}
 C {lab_pin.sym} 2887.5 30 0 0 {name=l35 lab=T12}
 C {lab_pin.sym} 2867.5 0 0 0 {name=l36 lab=VSS}
-T {RT12: unit 14 of 21 above} 3170 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3150 0 0 0 {name=RT12 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3150 -30 0 0 {name=l37 lab=T12}
 C {lab_pin.sym} 3150 30 0 0 {name=l38 lab=T13}
 C {lab_pin.sym} 3130 0 0 0 {name=l39 lab=VSS}
-T {RT13: unit 15 of 21 above} 3432.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3412.5 0 0 0 {name=RT13 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3412.5 -30 0 0 {name=l40 lab=T13}
 C {lab_pin.sym} 3412.5 30 0 0 {name=l41 lab=T14}
 C {lab_pin.sym} 3392.5 0 0 0 {name=l42 lab=VSS}
-T {RT14: unit 16 of 21 above} 3695 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3675 0 0 0 {name=RT14 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3675 -30 0 0 {name=l43 lab=T14}
 C {lab_pin.sym} 3675 30 0 0 {name=l44 lab=T15}
 C {lab_pin.sym} 3655 0 0 0 {name=l45 lab=VSS}
-T {RT15: unit 17 of 21 above} 3957.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3937.5 0 0 0 {name=RT15 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3937.5 -30 0 0 {name=l46 lab=T15}
 C {lab_pin.sym} 3937.5 30 0 0 {name=l47 lab=T16}
 C {lab_pin.sym} 3917.5 0 0 0 {name=l48 lab=VSS}
-T {RT16: unit 18 of 21 above} 4220 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=RT16 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 -30 0 0 {name=l49 lab=T16}
 C {lab_pin.sym} 4200 30 0 0 {name=l50 lab=T17}
 C {lab_pin.sym} 4180 0 0 0 {name=l51 lab=VSS}
-T {RT17: unit 19 of 21 above} 4482.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4462.5 0 0 0 {name=RT17 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4462.5 -30 0 0 {name=l52 lab=T17}
 C {lab_pin.sym} 4462.5 30 0 0 {name=l53 lab=T18}
 C {lab_pin.sym} 4442.5 0 0 0 {name=l54 lab=VSS}
-T {RT18: unit 20 of 21 above} 4745 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4725 0 0 0 {name=RT18 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4725 -30 0 0 {name=l55 lab=T18}
 C {lab_pin.sym} 4725 30 0 0 {name=l56 lab=T19}
 C {lab_pin.sym} 4705 0 0 0 {name=l57 lab=VSS}
-T {RT19: unit 21 of 21 above} 5007.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4987.5 0 0 0 {name=RT19 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4987.5 -30 0 0 {name=l58 lab=T19}
 C {lab_pin.sym} 4987.5 30 0 0 {name=l59 lab=TAP}
 C {lab_pin.sym} 4967.5 0 0 0 {name=l60 lab=VSS}
-T {RB0: VOUT divider, unit 1 of 2 below the tap} 5270 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 5250 0 0 0 {name=RB0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5250 -30 0 0 {name=l61 lab=TAP}
 C {lab_pin.sym} 5250 30 0 0 {name=l62 lab=TB}
 C {lab_pin.sym} 5230 0 0 0 {name=l63 lab=VSS}
-T {RB1: VOUT divider, unit 2 of 2 below the tap} 5532.5 -45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 5512.5 0 0 0 {name=RB1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5512.5 -30 0 0 {name=l64 lab=TB}
 C {lab_pin.sym} 5512.5 30 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 5492.5 0 0 0 {name=l66 lab=VSS}
-T {RQ0: VREF divider, unit 2 of 21 above the tap: W = 0.69,
-L = 46, 22.2 kohm} 20 385 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 450 0 0 {name=RQ0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 420 0 0 {name=l67 lab=Q0}
 C {lab_pin.sym} 0 480 0 0 {name=l68 lab=Q1}
 C {lab_pin.sym} -20 450 0 0 {name=l69 lab=VSS}
-T {RQ1: unit 3 of 21 above} 282.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 262.5 450 0 0 {name=RQ1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 262.5 420 0 0 {name=l70 lab=Q1}
 C {lab_pin.sym} 262.5 480 0 0 {name=l71 lab=Q2}
 C {lab_pin.sym} 242.5 450 0 0 {name=l72 lab=VSS}
-T {RQ2: unit 4 of 21 above} 545 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 525 450 0 0 {name=RQ2 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 525 420 0 0 {name=l73 lab=Q2}
 C {lab_pin.sym} 525 480 0 0 {name=l74 lab=Q3}
 C {lab_pin.sym} 505 450 0 0 {name=l75 lab=VSS}
-T {RQ3: unit 5 of 21 above} 807.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 787.5 450 0 0 {name=RQ3 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 787.5 420 0 0 {name=l76 lab=Q3}
 C {lab_pin.sym} 787.5 480 0 0 {name=l77 lab=Q4}
 C {lab_pin.sym} 767.5 450 0 0 {name=l78 lab=VSS}
-T {RQ4: unit 6 of 21 above} 1070 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1050 450 0 0 {name=RQ4 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1050 420 0 0 {name=l79 lab=Q4}
 C {lab_pin.sym} 1050 480 0 0 {name=l80 lab=Q5}
 C {lab_pin.sym} 1030 450 0 0 {name=l81 lab=VSS}
-T {RQ5: unit 7 of 21 above} 1332.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1312.5 450 0 0 {name=RQ5 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1312.5 420 0 0 {name=l82 lab=Q5}
 C {lab_pin.sym} 1312.5 480 0 0 {name=l83 lab=Q6}
 C {lab_pin.sym} 1292.5 450 0 0 {name=l84 lab=VSS}
-T {RQ6: unit 8 of 21 above} 1595 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1575 450 0 0 {name=RQ6 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1575 420 0 0 {name=l85 lab=Q6}
 C {lab_pin.sym} 1575 480 0 0 {name=l86 lab=Q7}
 C {lab_pin.sym} 1555 450 0 0 {name=l87 lab=VSS}
-T {RQ7: unit 9 of 21 above} 1857.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1837.5 450 0 0 {name=RQ7 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1837.5 420 0 0 {name=l88 lab=Q7}
 C {lab_pin.sym} 1837.5 480 0 0 {name=l89 lab=Q8}
 C {lab_pin.sym} 1817.5 450 0 0 {name=l90 lab=VSS}
-T {RQ8: unit 10 of 21 above} 2120 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 450 0 0 {name=RQ8 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 420 0 0 {name=l91 lab=Q8}
 C {lab_pin.sym} 2100 480 0 0 {name=l92 lab=Q9}
 C {lab_pin.sym} 2080 450 0 0 {name=l93 lab=VSS}
-T {RQ9: unit 11 of 21 above} 2382.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2362.5 450 0 0 {name=RQ9 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2362.5 420 0 0 {name=l94 lab=Q9}
 C {lab_pin.sym} 2362.5 480 0 0 {name=l95 lab=Q10}
 C {lab_pin.sym} 2342.5 450 0 0 {name=l96 lab=VSS}
-T {RQ10: unit 12 of 21 above} 2645 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2625 450 0 0 {name=RQ10 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2625 420 0 0 {name=l97 lab=Q10}
 C {lab_pin.sym} 2625 480 0 0 {name=l98 lab=Q11}
 C {lab_pin.sym} 2605 450 0 0 {name=l99 lab=VSS}
-T {RQ11: unit 13 of 21 above} 2907.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 2887.5 450 0 0 {name=RQ11 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2887.5 420 0 0 {name=l100 lab=Q11}
 C {lab_pin.sym} 2887.5 480 0 0 {name=l101 lab=Q12}
 C {lab_pin.sym} 2867.5 450 0 0 {name=l102 lab=VSS}
-T {RQ12: unit 14 of 21 above} 3170 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3150 450 0 0 {name=RQ12 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3150 420 0 0 {name=l103 lab=Q12}
 C {lab_pin.sym} 3150 480 0 0 {name=l104 lab=Q13}
 C {lab_pin.sym} 3130 450 0 0 {name=l105 lab=VSS}
-T {RQ13: unit 15 of 21 above} 3432.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3412.5 450 0 0 {name=RQ13 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3412.5 420 0 0 {name=l106 lab=Q13}
 C {lab_pin.sym} 3412.5 480 0 0 {name=l107 lab=Q14}
 C {lab_pin.sym} 3392.5 450 0 0 {name=l108 lab=VSS}
-T {RQ14: unit 16 of 21 above} 3695 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3675 450 0 0 {name=RQ14 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3675 420 0 0 {name=l109 lab=Q14}
 C {lab_pin.sym} 3675 480 0 0 {name=l110 lab=Q15}
 C {lab_pin.sym} 3655 450 0 0 {name=l111 lab=VSS}
-T {RQ15: unit 17 of 21 above} 3957.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 3937.5 450 0 0 {name=RQ15 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3937.5 420 0 0 {name=l112 lab=Q15}
 C {lab_pin.sym} 3937.5 480 0 0 {name=l113 lab=Q16}
 C {lab_pin.sym} 3917.5 450 0 0 {name=l114 lab=VSS}
-T {RQ16: unit 18 of 21 above} 4220 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 450 0 0 {name=RQ16 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4200 420 0 0 {name=l115 lab=Q16}
 C {lab_pin.sym} 4200 480 0 0 {name=l116 lab=Q17}
 C {lab_pin.sym} 4180 450 0 0 {name=l117 lab=VSS}
-T {RQ17: unit 19 of 21 above} 4482.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4462.5 450 0 0 {name=RQ17 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4462.5 420 0 0 {name=l118 lab=Q17}
 C {lab_pin.sym} 4462.5 480 0 0 {name=l119 lab=Q18}
 C {lab_pin.sym} 4442.5 450 0 0 {name=l120 lab=VSS}
-T {RQ18: unit 20 of 21 above} 4745 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4725 450 0 0 {name=RQ18 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4725 420 0 0 {name=l121 lab=Q18}
 C {lab_pin.sym} 4725 480 0 0 {name=l122 lab=Q19}
 C {lab_pin.sym} 4705 450 0 0 {name=l123 lab=VSS}
-T {RQ19: unit 21 of 21 above} 5007.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4987.5 450 0 0 {name=RQ19 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4987.5 420 0 0 {name=l124 lab=Q19}
 C {lab_pin.sym} 4987.5 480 0 0 {name=l125 lab=VREFD}
 C {lab_pin.sym} 4967.5 450 0 0 {name=l126 lab=VSS}
-T {RC0: VREF divider, unit 1 of 2 below the tap} 5270 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 5250 450 0 0 {name=RC0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5250 420 0 0 {name=l127 lab=VREFD}
 C {lab_pin.sym} 5250 480 0 0 {name=l128 lab=QB}
 C {lab_pin.sym} 5230 450 0 0 {name=l129 lab=VSS}
-T {RC1: VREF divider, unit 2 of 2 below the tap} 5532.5 405 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 5512.5 450 0 0 {name=RC1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5512.5 420 0 0 {name=l130 lab=QB}
 C {lab_pin.sym} 5512.5 480 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 5492.5 450 0 0 {name=l132 lab=VSS}
-T {CwTAP: estimated wire load: the tap's run to the
-amplifier's pair 2} 20 835 0 0 0.15 0.15 {}
 C {capa.sym} 0 900 0 0 {name=CwTAP value=10f}
 C {lab_pin.sym} 0 870 0 0 {name=l133 lab=TAP}
 C {lab_pin.sym} 0 930 0 0 {name=l134 lab=VSS}
-T {CwVREFD: estimated wire load: the tap's run to the
-amplifier's pair 2} 545 835 0 0 0.15 0.15 {}
 C {capa.sym} 525 900 0 0 {name=CwVREFD value=10f}
 C {lab_pin.sym} 525 870 0 0 {name=l135 lab=VREFD}
 C {lab_pin.sym} 525 930 0 0 {name=l136 lab=VSS}
-T {RT20: VOUT divider, unit 1 of 21 above the tap (the 21st sets G = 23/2 = 11.5, see the header)} 20 -265 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT20 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -230 0 0 {name=l901 lab=VOUT}
 C {lab_pin.sym} 0 -170 0 0 {name=l902 lab=T0}
 C {lab_pin.sym} -20 -200 0 0 {name=l903 lab=VSS}
-T {RQ20: VREF divider, unit 1 of 21 above the tap, matching RT20} 20 185 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RQ20 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 220 0 0 {name=l904 lab=VREF}
 C {lab_pin.sym} 0 280 0 0 {name=l905 lab=Q0}
 C {lab_pin.sym} -20 250 0 0 {name=l906 lab=VSS}
-T {CLEAD: lead capacitor across the divider's top (VOUT to TAP), ~100 fF (7 x 7 um MIM): its zero cancels the pole of
-TAP's 41 kohm with the amplifier's pair-2 gate capacitance (~0.8 pF at 400 um2), so pair 2 can be as large as pair 1 for
-matching; bottom plate on VOUT, the low-impedance side. Only the VOUT divider has one: VREFD is static.} 1020 535 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CLEAD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l950 lab=TAP}
 C {lab_pin.sym} 1000 630 0 0 {name=l951 lab=VOUT}
