@@ -1,17 +1,10 @@
-* dacstep: the trim DAC's LSB, span and DNL at the output (design review R6)
-*
-* The analog chain of dtm_top without the FSM: dtm_bias, dtm_core with its reset held (gates at
-* VG, inputs at common mode), dtm_dac, dtm_ota, dtm_rnet, dtm_comp idle, 2 pF on VOUT. After the
-* 10 us supply ramp and 30 us of settling (NBD), the code steps 0, 1, ..., 63 from 40 us, 2 us each (a binary counter from
-* bench sources through 1 kohm with 1 ns edges); HALF is held low (the search's setting).
-* VOUT - VREF is averaged over the last 0.5 us of each code. Prints
-*   lsb_mv       (V(63) - V(0)) / 63
-*   span_lo_mv   V(0) - V(32),  span_hi_mv  V(63) - V(32): the trim's reach either side of the
-*                reset code
-*   dnl_max_lsb  largest |(V(c) - V(c-1)) / LSB - 1| over c = 1..63
+* dacstep: LSB, span and DNL of the trim DAC at the output
 
+* The analog chain runs without the FSM: core in reset (gates at VG, inputs at common mode),
+* comparator idle, 2 pF on VOUT.
 .param vcm = 0.9 tc = 2u t0 = 40u
 
+* supply and IREF ramped over 10 us, reset held from the supply
 vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 iref 0 irefs pwl(0 0 10u 1u)
@@ -21,8 +14,12 @@ vrstg rstgs 0 pwl(0 0 10u {vdd})
 rrstg rstgs rstg 1k
 vcm1 cms 0 {vcm}
 rcm cms cm 1k
+
+* hold HALF low, as during the search
 vhalf half 0 0
-* binary counter: bit b rises at t0 + 2^b tc, period 2^(b+1) tc
+
+* count codes 0 to 63 from t0 after 30 us of settling (NBD), 2 us each
+* Bit b rises at t0 + 2^b tc with a period of 2^(b+1) tc, through 1 kohm with 1 ns edges.
 vb0 b0s 0 pulse(0 {vdd} {t0+tc}  1n 1n {tc-1n}  {2*tc})
 vb1 b1s 0 pulse(0 {vdd} {t0+2*tc} 1n 1n {2*tc-1n} {4*tc})
 vb2 b2s 0 pulse(0 {vdd} {t0+4*tc} 1n 1n {4*tc-1n} {8*tc})
@@ -36,6 +33,7 @@ rb3 b3s t3 1k
 rb4 b4s t4 1k
 rb5 b5s t5 1k
 
+* the analog blocks of dtm_top
 xbias vdd 0 iref vg nb nbd nba pb vref dtm_bias
 xcore vdd 0 cm cm cm cm vg nb rstg outx outy dtm_core
 xdac  vdd 0 nbd t5 t4 t3 t2 t1 t0 half outx outy dtm_dac
@@ -48,16 +46,20 @@ cload vout 0 2p
 set num_threads=1
 save vout vref
 tran 5n 170u 0 20n
+
+* average VOUT - VREF over the last 0.5 us of each code
 let vo = v(vout) - v(vref)
 let vc = vector(64)
 let c = 0
 while c lt 64
-  let t1 = 40u + 2u * (c + 1) - 0.05u
-  let ta = t1 - 0.5u
-  meas tran m avg vo from=$&ta to=$&t1
+  let t_end = 40u + 2u * (c + 1) - 0.05u
+  let t_start = t_end - 0.5u
+  meas tran m avg vo from=$&t_start to=$&t_end
   let vc[c] = m
   let c = c + 1
 end
+
+* find the LSB from the end points and the largest step error
 let lsb = (vc[63] - vc[0]) / 63
 let dnl = 0
 let c = 1
@@ -66,6 +68,8 @@ while c lt 64
   let dnl = max(dnl, d)
   let c = c + 1
 end
+
+* print LSB, the reach either side of the reset code 32, and DNL
 let lsb_mv = 1e3 * lsb
 let span_lo_mv = 1e3 * (vc[0] - vc[32])
 let span_hi_mv = 1e3 * (vc[63] - vc[32])

@@ -1,29 +1,22 @@
-* grid.spice: the 9 x 9 grid of V1 and V2 after calibration, and its measurement; included by
-* the linearity decks, which define before it:
-*   .param nclk = N      clock pulses sent (see harness.spice)
-*   .param tg = T        start of the grid (s), after DONE
-*   .param tmax = T      the transient's largest step
-*   .model dtm_cal_vlog  and  .include of dtm_top (see harness.spice)
-* From tg, V1 steps through -200..+200 mV in 50 mV levels, 27 us each, and V2 runs through the
-* same nine levels, 3 us each, within every V1 level. VOUT - VREF is averaged over the last 1 us
-* of each point and the grid written to grid.txt (columns point v1 v2 vo, volts) for
-* meas/surface.tcl, which fits K*V1*V2 + c0 and prints error_pct (largest error as % of the
-* fitted full scale).
+* grid.spice: the 9 x 9 grid of V1 and V2
 
+* The including deck sets nclk, tg (start of the grid, after DONE) and tmax (largest time step),
+* defines the model dtm_cal_vlog and includes dtm_top before this file.
 .param vcm = 0.9
 .csparam tg = {tg}
 .csparam tstop = {tg + 243u}
 .csparam tmax = {tmax}
 .csparam t_inputs = {tg}
 
-* generators: g1 (V1) nine levels of 27 us; g2 (V2) nine levels of 3 us repeated every 27 us
+* step V1 through nine levels of 27 us, and V2 through the same nine levels of 3 us within each
 vg1 g1 0 pwl(0 0 0.1u -0.2 27u -0.2 27.1u -0.15 54u -0.15 54.1u -0.1 81u -0.1
 + 81.1u -0.05 108u -0.05 108.1u 0 135u 0 135.1u 0.05 162u 0.05 162.1u 0.1 189u 0.1
 + 189.1u 0.15 216u 0.15 216.1u 0.2 260u 0.2) td={tg}
 vg2 g2 0 pwl(0 0 0.1u -0.2 3u -0.2 3.1u -0.15 6u -0.15 6.1u -0.1 9u -0.1 9.1u -0.05
 + 12u -0.05 12.1u 0 15u 0 15.1u 0.05 18u 0.05 18.1u 0.1 21u 0.1 21.1u 0.15 24u 0.15
 + 24.1u 0.2 26.9u 0.2 27u 0) td={tg} r=0
-* differential drive about the common mode
+
+* drive both inputs differentially about the common mode
 bs1p s1p 0 v = {vcm} + v(g1)/2
 bs1n s1n 0 v = {vcm} - v(g1)/2
 bs2p s2p 0 v = {vcm} + v(g2)/2
@@ -35,24 +28,28 @@ bs2n s2n 0 v = {vcm} - v(g2)/2
 set num_threads=1
 save vdd vout vref done g1 g2 rstg
 tran 5n $&tstop 0 $&tmax
+
+* average VOUT - VREF over the last microsecond of each point
 let vo = v(vout) - v(vref)
 let v1 = vector(81)
 let v2 = vector(81)
 let vg = vector(81)
 let i = 0
 while i lt 81
-  let t1 = tg + 3u * (i + 1) - 0.1u
-  let t0 = t1 - 1u
-  meas tran pv1 find v(g1) at=$&t1
-  meas tran pv2 find v(g2) at=$&t1
-  meas tran pvo avg vo from=$&t0 to=$&t1
+  let t_end = tg + 3u * (i + 1) - 0.1u
+  let t_start = t_end - 1u
+  meas tran pv1 find v(g1) at=$&t_end
+  meas tran pv2 find v(g2) at=$&t_end
+  meas tran pvo avg vo from=$&t_start to=$&t_end
   let v1[i] = pv1
   let v2[i] = pv2
   let vg[i] = pvo
   let i = i + 1
 end
+
+* write grid.txt (point v1 v2 vo, volts) for meas/surface.tcl
+* The first vector of a new plot is its scale, so the point's index goes first.
 setplot new
-* the first vector of a new plot is its scale: the point's index
 let point = vector(81)
 let v1 = tran1.v1
 let v2 = tran1.v2

@@ -1,13 +1,10 @@
-* multiply: K of dewtrim_multiplier from its four full-scale points, whole circuit on transistors
-*
-* Supply ramp, calibration with the inputs at common mode (0.9 V); the inputs move only after
-* DONE (review R11). From 45 us, the four full-scale points of benches/fourpoints.spice,
-* which prints the four outputs (review R1: the sign chain) and k_per_v. This deck prints
-*   headroom_mv  smallest Vds - Vdsat over the four points of the core's devices at OUTX and
-*                OUTY: squarer halves, diode loads, mirror outputs (review R2), from the transient
+* multiply: K from the four full-scale points, whole circuit
 
 .param nclk = 1e6
+
+* start the four points after DONE
 .param t4 = 45u
+
 .model dtm_cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dtm_cal_cosim.vvp"]
 .include $ROOT/spice/dtm_top.spice
 
@@ -26,17 +23,22 @@ save vdd vout vref done rstg
 + @m.xdut.xcore.xmpao.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmpao.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xdut.xcore.xmpbo.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xmpbo.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5n 85u 0 20n
-* headroom: Vds - Vdsat (n) and |Vds| - |Vdsat| (p) at the end of each point
-let hr = 10
+
+* find the least headroom at OUTX and OUTY over the four points
+* The devices are the squarer halves, the diode loads and the mirror outputs. Headroom is
+* Vds - Vdsat, taken in magnitude for the pfets, at the end of each point.
+let headroom = 10
 foreach dev xma1a.msky130_fd_pr__nfet_01v8 xma2a.msky130_fd_pr__nfet_01v8 xmb1b.msky130_fd_pr__nfet_01v8 xmb2b.msky130_fd_pr__nfet_01v8 xmlx.msky130_fd_pr__pfet_01v8 xmly.msky130_fd_pr__pfet_01v8 xmpao.msky130_fd_pr__pfet_01v8 xmpbo.msky130_fd_pr__pfet_01v8
-  let m = abs(@m.xdut.xcore.{$dev}[vds]) - abs(@m.xdut.xcore.{$dev}[vdsat])
+  let margin = abs(@m.xdut.xcore.{$dev}[vds]) - abs(@m.xdut.xcore.{$dev}[vdsat])
   foreach i 1 2 3 4
-    let tp = t4 + 10u * $i - 0.1u
-    meas tran hm find m at=$&tp
-    let hr = min(hr, hm)
+    let t_point = t4 + 10u * $i - 0.1u
+    meas tran hm find margin at=$&t_point
+    let headroom = min(headroom, hm)
   end
 end
-let headroom_mv = 1e3 * hr
+
+* print the figure
+let headroom_mv = 1e3 * headroom
 print headroom_mv
 .endc
 .include $ROOT/benches/fourpoints.spice
