@@ -1,22 +1,5 @@
-# bw.tcl -- -3 dB bandwidth from a table of gain against frequency.
-#
-# usage: tclsh meas/bw.tcl ?-atleast? FILE FREQCOL GAINCOL
-#        tclsh meas/bw.tcl ?-atleast? -amp ?-in INCOL? FILE FREQCOL OUTCOL
-#
-# FILE is an ngspice wrdata table (header of vector names) whose rows are frequencies in
-# strictly ascending order (Hz, FREQCOL), e.g. an 'ac dec' sweep, or one row a tone.
-# GAINCOL is the gain in dB, a real vector (write db(v(out)/v(in)), not the complex
-# v(out): a complex vector's two columns share its name and are refused).
-# With -amp the column is the output's peak amplitude (V) at each frequency, and the gain
-# is 20*log10(OUTCOL/INCOL) with -in INCOL (the input's amplitude at the same frequency),
-# or 20*log10(OUTCOL) without. An amplitude under 1 uV is an absent tone: an error.
-# Prints
-#   gain_ref_db  gain at the lowest frequency (dB)
-#   bw_mhz       frequency (MHz) where the gain falls 3 dB below gain_ref_db, interpolated
-#                linearly in dB against log frequency between the two rows around the
-#                first crossing
-# If the gain never falls 3 dB it is an error, unless -atleast is given: then bw_mhz is the
-# highest frequency, and stderr says so.
+# bw.tcl: -3 dB bandwidth from a gain table
+
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 meas::main bw {?-atleast? ?-amp? ?-in INCOL? FILE FREQCOL GAINCOL|OUTCOL} \

@@ -1,9 +1,5 @@
-# ktemp.tcl -- largest shift of K over temperature.
-#
-# usage: tclsh meas/ktemp.tcl K_0C K_27C K_85C
-#
-# Prints k_shift_db: of 20*log10(K_27C/K_0C) and 20*log10(K_85C/K_0C), the one of larger
-# magnitude, with its sign. Each K must be a positive number (1/V).
+# ktemp.tcl: largest shift of K over temperature
+
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 meas::main ktemp {K_0C K_27C K_85C} {} 3 3 $argv {{opts pos} {

@@ -1,18 +1,4 @@
-# meas.tcl -- measurement library of dewtrim_multiplier.
-#
-# Sourced by the commands beside it (surface, thd, tones, ktemp, k4) and by the tcltest
-# suite in tests/. Pure Tcl 8.6.
-#
-# Input: tables written by ngspice with `set wr_singlescale`, `set wr_vecnames` and
-# `wrdata FILE vec ...`: one header line of vector names, then rows of whitespace-separated
-# numbers, the first column being the scale (time for a transient). Lines whose first
-# non-blank character is '#' and blank lines are skipped anywhere (ngspice writes none; the
-# test cases carry a '#' line naming their generator). Every field of every row must parse
-# as a finite decimal number and every row must have as many fields as the header has names;
-# anything else is an error, never a skipped row.
-#
-# Every proc that meets bad input throws an error with an errorcode starting MEAS; the
-# commands turn it into a message on stderr and a non-zero exit, with no figure printed.
+# meas.tcl: measurement library
 
 package require Tcl 8.6
 
@@ -42,6 +28,8 @@ namespace eval meas {
 # ---------------------------------------------------------------------------------------
 
 # Throw a bad-input error. kind: FILE EMPTY PARSE NAN COLUMN ROWS WINDOW ABSENT VALUE ...
+# Every proc that meets bad input throws one, with an errorcode starting MEAS, and meas::main
+# turns it into a message on stderr and a non-zero exit with no figure printed.
 proc meas::fail {kind msg} {
     throw [list MEAS $kind] $msg
 }
@@ -70,7 +58,11 @@ proc meas::is_finite {v} {
 # Tables
 # ---------------------------------------------------------------------------------------
 
-# Read a wrdata table. Returns a dict: file, names (header), rows (list of lists of doubles).
+# Read a table that ngspice wrote with wr_singlescale, wr_vecnames and wrdata: one header line
+# of vector names, then rows of numbers whose first column is the scale. Blank lines and lines
+# starting with '#' are skipped anywhere. Every field must parse as a finite number and every
+# row must have as many fields as the header; anything else is an error, never a skipped row.
+# Returns a dict: file, names (header), rows (list of lists of doubles).
 proc meas::read_table {file} {
     if {![file exists $file]} {
         fail FILE "file '$file' does not exist"

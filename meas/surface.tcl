@@ -1,15 +1,5 @@
-# surface.tcl -- least-squares K*V1*V2 surface of a multiplier and its largest error.
-#
-# usage: tclsh meas/surface.tcl ?-fullscale V? ?-ref REFCOL? FILE V1COL V2COL OUTCOL
-#
-# FILE is an ngspice wrdata table (header of vector names); each row is one point of the
-# grid, e.g. the 9 x 9 grid over +-200 mV: inputs v1, v2 and the output minus the reference
-# (OUTCOL), all in volts. With -ref REFCOL the output is OUTCOL - REFCOL. Fits
-# out = K*v1*v2 + c0 and prints
-#   k_fit_per_v     K (1/V)
-#   offset_fit_mv   c0 (mV)
-#   error_pct       largest |out - (K*v1*v2 + c0)| as a % of |K|*fullscale^2
-# -fullscale: the full-scale input (V), default 0.2. At least 3 x 3 distinct points.
+# surface.tcl: K*V1*V2 surface fit and its largest error
+
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 meas::main surface {?-fullscale V? ?-ref REFCOL? FILE V1COL V2COL OUTCOL} \

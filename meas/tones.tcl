@@ -1,20 +1,5 @@
-# tones.tcl -- gain at each tone of a multi-tone transient, and the -3 dB bandwidth.
-#
-# usage: tclsh meas/tones.tcl ?-base HZ? ?-atleast? FILE TIMECOL INCOL OUTCOL TSTART F1 F2 ...
-#
-# FILE is an ngspice wrdata table (header of vector names; time steps need not be uniform).
-# The tones F1 < F2 < ... (Hz) must all be integer multiples of one base frequency (-base,
-# default F1), so that a window of whole periods of the base holds whole periods of every
-# tone. INCOL and OUTCOL are resampled linearly onto a uniform grid over the largest whole
-# number of base periods from TSTART (s) to the end, and their DFTs taken at each tone.
-# Prints
-#   gain_<i>_db  20*log10(|OUT|/|IN|) at tone i (1 = F1, in the order given)
-#   bw_mhz       frequency (MHz) where the gain falls 3 dB below gain_1, interpolated
-#                linearly in dB against log frequency
-# If the gain never falls 3 dB within the tones it is an error, unless -atleast is given:
-# then bw_mhz is the highest tone, and stderr says so. An input tone under 1 % of sqrt(2)
-# times the input's AC rms, or under 1 uV, or an output under 1 uV, is absent: an error.
-# The data must hold at least 4 samples a period of the highest tone.
+# tones.tcl: gain at each tone and the -3 dB bandwidth
+
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 meas::main tones {?-base HZ? ?-atleast? FILE TIMECOL INCOL OUTCOL TSTART F1 F2 ...} \

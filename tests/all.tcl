@@ -1,14 +1,4 @@
-# all.tcl -- runs the tcltest suite of the measurement code (meas/).
-#
-# usage: tclsh tests/all.tcl ?PATTERN ...?     (default: every tests/*.test)
-#
-# Each test file runs in its own tclsh, from a temporary folder, with a time-out. Its
-# counts are read from the line tcltest's cleanupTests prints ("FILE: Total N Passed P
-# Skipped S Failed F"). A skipped test counts as failed (a check that cannot run fails);
-# a file that exits non-zero, prints no counts, runs no test or times out counts as one
-# failure more. The last line is exactly
-#   meas: N passed, M failed
-# and the exit status is 0 only when M is 0 and at least one test ran.
+# all.tcl: the tcltest suite of meas/
 
 package require Tcl 8.6
 
@@ -17,13 +7,15 @@ set tclsh [info nameofexecutable]
 # Seconds a test file may take (the whole suite takes a few).
 set timeout_s 120
 
+# take the test files named by the arguments, or every *.test
 set patterns [expr {[llength $argv] ? $argv : {*.test}}]
 set files {}
-foreach p $patterns {
-    lappend files {*}[glob -nocomplain -directory $here -types f $p]
+foreach pattern $patterns {
+    lappend files {*}[glob -nocomplain -directory $here -types f $pattern]
 }
 set files [lsort -unique $files]
 
+# run every file in a folder of its own, removed at the end
 set base /tmp
 if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
     set base $env(TMPDIR)
@@ -33,7 +25,7 @@ file mkdir $rundir
 # The test files make their temporary folders here too; all of it goes at the end.
 set env(TMPDIR) $rundir
 
-# Run one test file; returns {status output timedout}.
+# Run one test file in its own tclsh and return {status output timedout}.
 proc run_file {file} {
     global tclsh timeout_s rundir
     set here [pwd]
@@ -68,6 +60,9 @@ proc run_file {file} {
     list $status $out $timedout
 }
 
+# Add up tcltest's counts. A skipped test counts as failed, because a check that cannot run
+# fails, and a file that exits non-zero, prints no counts, runs no test or times out counts as
+# one failure more.
 set passed 0
 set failed 0
 set ran 0
@@ -75,6 +70,8 @@ set bad_files {}
 try {
     foreach file $files {
         set name [file tail $file]
+        puts "all.tcl: run $name"
+        flush stdout
         lassign [run_file $file] status out timedout
         puts -nonewline $out
         if {$out ne "" && [string index $out end] ne "\n"} {puts ""}
@@ -89,15 +86,15 @@ try {
             set problem "exited with status $status"
         }
         if {[llength $counts] == 5} {
-            lassign $counts -> total p s f
-            incr passed $p
-            incr failed [expr {$f + $s}]
+            lassign $counts -> total passed_here skipped failed_here
+            incr passed $passed_here
+            incr failed [expr {$failed_here + $skipped}]
             incr ran $total
             if {$total == 0 && $problem eq ""} {
                 set problem "ran no test"
             }
-            if {$s > 0} {
-                puts "all.tcl: $name: $s test(s) skipped, counted as failed"
+            if {$skipped > 0} {
+                puts "all.tcl: $name: $skipped test(s) skipped, counted as failed"
             }
         }
         if {$problem ne ""} {
@@ -116,5 +113,6 @@ if {![llength $files]} {
 if {$ran == 0} {
     puts "all.tcl: no test ran"
 }
+# end on the plain count line that CI reads
 puts "meas: $passed passed, $failed failed"
 exit [expr {($failed > 0 || $ran == 0 || [llength $bad_files]) ? 1 : 0}]

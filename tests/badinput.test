@@ -1,5 +1,4 @@
-# badinput.test -- every command that reads a waveform, on every kind of bad file: each is
-# a clear error on stderr, exit 1, and no figure on stdout.
+# badinput.test: bad waveform files
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -8,6 +7,8 @@ set zero [file join $::T(tmp) zero.txt]
 close [open $zero w]
 set missing [file join $::T(tmp) no-such-waveform.txt]
 
+# Every command that reads a waveform must meet each bad file with one clear error on stderr,
+# exit 1 and no figure on stdout.
 # file, and the pattern its error message must match
 set ::BAD [list \
     $missing                      {file '.*no-such-waveform.txt' does not exist} \

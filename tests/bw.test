@@ -1,4 +1,4 @@
-# bw.test -- meas/bw.tcl, the -3 dB point of a table of gain against frequency.
+# bw.test: -3 dB point of a gain table
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,38 +1,28 @@
-# helpers.tcl -- shared set-up of the measurement code's tcltest files (tests/*.test).
-#
-# Sourced by each test file; defines, in the global namespace:
-#   ::T(root)   the repository (the folder above tests/), found from this file's path
-#   ::T(meas)   meas/        ::T(cases)  tests/cases/     ::T(tmp)  a fresh temporary folder
-#   run PROG ARGS...   run `tclsh meas/PROG.tcl ARGS...` as a bench does; returns a dict
-#                      status (exit code), out (stdout), err (stderr)
-#   figures OUT        the 'name = number' lines of stdout as a dict; an error if any line of
-#                      OUT is not a figure line
-#   case NAME          path of a case file
-#   near A B TOL       1 if |A - B| <= TOL
-#   errcode SCRIPT     the errorcode of the error SCRIPT throws, or "no error"
-# Nothing depends on the current directory or on HOME. The temporary folder is made under
-# TMPDIR (or /tmp) and removed by cleanup_tmp, which each file calls after cleanupTests.
+# helpers.tcl: set-up shared by the tcltest files
 
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import -force ::tcltest::*
 
+# find the repository from this file's path, never from the current folder
 set ::T(root) [file dirname [file dirname [file normalize [info script]]]]
 set ::T(meas) [file join $::T(root) meas]
 set ::T(cases) [file join $::T(root) tests cases]
 set ::T(tclsh) [info nameofexecutable]
 set ::T(runs) 0
 
+# Make a fresh temporary folder under TMPDIR, or /tmp. Each test file removes it with
+# cleanup_tmp after cleanupTests.
 proc make_tmp {} {
     set base /tmp
     if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
         set base $::env(TMPDIR)
     }
     for {set i 0} {$i < 100} {incr i} {
-        set d [file join $base meas-tests-[pid]-[clock clicks]-$i]
-        if {![file exists $d]} {
-            file mkdir $d
-            return $d
+        set folder [file join $base meas-tests-[pid]-[clock clicks]-$i]
+        if {![file exists $folder]} {
+            file mkdir $folder
+            return $folder
         }
     }
     error "cannot make a temporary folder under $base"
@@ -47,11 +37,13 @@ proc cleanup_tmp {} {
     }
 }
 
+# Return the path of a case file in tests/cases/.
 proc case {name} {
     file join $::T(cases) $name
 }
 
-# Run a command of meas/ from the temporary folder (not the repository), as a bench does.
+# Run `tclsh meas/PROG.tcl ARGS...` from the temporary folder, as a bench does, and return a
+# dict of status (exit code), out (stdout) and err (stderr).
 proc run {prog args} {
     set stem [file join $::T(tmp) run-[incr ::T(runs)]]
     set here [pwd]
@@ -64,32 +56,35 @@ proc run {prog args} {
     } finally {
         cd $here
     }
-    set r [dict create status $status]
-    foreach s {out err} {
-        set f [open $stem.$s r]
-        dict set r $s [string trimright [read $f]]
+    set result [dict create status $status]
+    foreach stream {out err} {
+        set f [open $stem.$stream r]
+        dict set result $stream [string trimright [read $f]]
         close $f
-        file delete $stem.$s
+        file delete $stem.$stream
     }
-    return $r
+    return $result
 }
 
+# Return the 'name = number' lines of stdout as a dict; any other line is an error.
 proc figures {out} {
-    set d [dict create]
+    set figures [dict create]
     foreach line [split $out \n] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} $line -> name value]
                 || ![string is double -strict $value]} {
             error "stdout line is not a figure: '$line'"
         }
-        dict set d $name $value
+        dict set figures $name $value
     }
-    return $d
+    return $figures
 }
 
+# Return 1 if |A - B| <= TOL.
 proc near {a b tol} {
     expr {abs($a - $b) <= $tol}
 }
 
+# Return the first two words of the errorcode that SCRIPT throws, or "no error".
 proc errcode {script} {
     if {[catch {uplevel 1 $script} msg opts]} {
         return [lrange [dict get $opts -errorcode] 0 1]

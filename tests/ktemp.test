@@ -1,4 +1,4 @@
-# ktemp.test -- meas/ktemp.tcl (K over temperature) and meas/k4.tcl (four-point K).
+# ktemp.test: K over temperature and four-point K
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

@@ -1,10 +1,10 @@
-# library.test -- the procs of meas/meas.tcl, on lists made here and on the cases.
-#
-# Known answers are exact (synthetic data on a uniform grid, where resampling is the
-# identity and the DFT has no leakage) or worked out in the comments.
+# library.test: the procs of meas/meas.tcl
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::T(meas) meas.tcl]
+
+# Known answers are exact (synthetic data on a uniform grid, where resampling is the
+# identity and the DFT has no leakage) or worked out in the comments.
 
 # ---- numbers -------------------------------------------------------------------------
 

@@ -1,4 +1,4 @@
-# surface.test -- meas/surface.tcl run as the linearity bench runs it.
+# surface.test: meas/surface.tcl as the linearity bench runs it
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

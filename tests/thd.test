@@ -1,4 +1,4 @@
-# thd.test -- meas/thd.tcl run as the THD bench runs it.
+# thd.test: meas/thd.tcl as the THD bench runs it
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 

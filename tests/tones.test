@@ -1,4 +1,4 @@
-# tones.test -- meas/tones.tcl run as the bandwidth bench runs it.
+# tones.test: meas/tones.tcl as the bandwidth bench runs it
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
