@@ -1,18 +1,4 @@
-// dtm_cal: power-up offset calibration of the multiplier (successive approximation of the trim).
-//
-// RST_N low (asynchronous): RSTG = 1, TRIM = 6'b100000, DONE = 0, CMPEN = 0.
-// After RST_N rises (release synchronised to CLK by two flops):
-//   RSTG held high for RSTG_CYCLES rising edges after the release (synchroniser included),
-//   then SETTLE_CYCLES cycles with the core's gates floating,
-//   then per bit, MSB first:
-//     edge s   : set the bit, raise CMPEN        (the analog settles for one cycle)
-//     edge s+1 : the comparator decides (CLKC = CLK gated by CMPEN), CMPEN falls
-//     edge s+2 : read Q, clear the bit if Q = 1 (VOUT > VREF; a higher code raises VOUT),
-//                set the next bit and raise CMPEN again, or, after bit 0, raise DONE.
-//   DONE stays high, TRIM held, CMPEN = 0, RSTG = 0, until RST_N falls again.
-// CMPEN is a flop output: it moves just after a rising CLK edge, while CLK is high, so the
-// clock gate (a latch transparent while CLK is low) passes only whole CLK pulses.
-// Cycle count: release + 12 (RSTG) + 4 (settle) + 6 x 2 (bits) = DONE 28 edges after release.
+// dtm_cal: calibration FSM, successive approximation of the trim
 
 module dtm_cal (
     input  logic       CLK,
@@ -24,6 +10,7 @@ module dtm_cal (
     output logic [5:0] TRIM
 );
 
+    // DONE rises 28 edges after the release: 12 with RSTG high, 4 to settle, 2 a bit
     localparam int RSTG_CYCLES   = 12;  // rising edges after release with the core in reset
     localparam int SETTLE_CYCLES = 4;   // cycles between RSTG falling and the first trial
     localparam int SYNC_STAGES   = 2;   // reset synchroniser, counted inside RSTG_CYCLES
@@ -49,6 +36,8 @@ module dtm_cal (
         else        sync <= {sync[SYNC_STAGES-2:0], 1'b1};
     end
 
+    // CMPEN is a flop output, so it moves just after a rising edge while CLK is high, and the
+    // clock gate (a latch transparent while CLK is low) passes only whole CLK pulses.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             state <= S_RESET;
@@ -83,6 +72,8 @@ module dtm_cal (
                     CMPEN <= 1'b0;              // this edge is the decision
                     state <= S_READ;
                 end
+                // clear the bit if Q = 1 (VOUT > VREF; a higher code raises VOUT), then try
+                // the next bit, or raise DONE after bit 0
                 S_READ: begin
                     if (mask == 6'b000001) begin
                         TRIM  <= Q ? (TRIM & ~mask) : TRIM;

@@ -1,12 +1,9 @@
-// dtm_cal_cosim: dtm_cal with one input vector and one output vector, for ngspice's d_cosim
-// (Icarus through ivlng, or Verilator, whose generator reorders separate ports).
-// d_cosim maps each vector most significant bit first:
-//   input list  [CLK RST_N Q]                         = din[2:0]
-//   output list [DONE CMPEN RSTG T5 T4 T3 T2 T1 T0]   = dout[8:0]
-// The time unit only scales ngspice's time into Icarus ticks; the logic has no delays.
+// dtm_cal_cosim: dtm_cal with one input and one output vector for d_cosim
 
+// The time unit only scales ngspice's time into Icarus ticks; the logic has no delays.
 `timescale 1ns / 1ps
 
+// Verilator's generator reorders separate ports, so the wrapper has one vector each way.
 module dtm_cal_cosim (
     input  logic [2:0] din,
     output logic [8:0] dout
@@ -25,6 +22,8 @@ module dtm_cal_cosim (
         .TRIM  (trim)
     );
 
+    // d_cosim maps each vector most significant bit first:
+    // [CLK RST_N Q] = din[2:0], [DONE CMPEN RSTG T5 T4 T3 T2 T1 T0] = dout[8:0]
     assign dout = {done, cmpen, rstg, trim};
 
 endmodule

@@ -1,23 +1,4 @@
-// dtm_cal_tb: self-checking bench of the calibration FSM around a behavioural model of the analog.
-//
-// Analog model (offsets in LSB of the trim at VOUT):
-//   VOUT - VREF = (TRIM - 32 + offset) LSB; code 32 (the reset code) adds no correction.
-//   The DAC's half-unit element puts the comparator's trip point half an LSB above the
-//   output's zero, so the search rounds:  Q = (TRIM + offset > 32.5).
-//   The search then ends on the largest code with Q = 0, i.e. round(32 - offset) clamped to
-//   0..63 (a tie rounds down), and the residual is within (-1/2, +1/2] LSB inside the range.
-// Comparator model: CLKC = CLK gated by CMPEN through a latch transparent while CLK is low
-//   (as the kit's dlclkp); the StrongARM decides on the rising edge of CLKC with the TRIM
-//   present at that edge, and its SR latch updates Q T_CMP later and holds it.
-// Clock: 1 MHz, first rising edge at 0.5 us; the supply ramp starts at t = 0 and RST_N is
-//   released at 11 us, as in the whole-circuit benches. done_cycles counts rising CLK edges
-//   from t = 0 to the rise of DONE.
-// Checks: final TRIM, done_cycles < 100, the RSTG/CMPEN sequence (RSTG high 12 edges after
-//   release; 4 settle cycles; six one-cycle CMPEN pulses; TRIM steady for a cycle before each
-//   decision; CMPEN moves only while CLK is high), outputs held after DONE with the clock
-//   running and stopped, recalibration on a second RST_N pulse, RST_N asserted in the middle
-//   of a search, and unknown outputs one cycle after RST_N falls from an all-X start.
-// Last lines: figures as name = number, then BENCH PASS or BENCH FAIL; non-zero exit on failure.
+// dtm_cal_tb: self-checking bench of the calibration FSM
 
 `timescale 1ns / 1ps
 
@@ -57,6 +38,10 @@ module dtm_cal_tb;
     always @(posedge CLK) edges <= edges + 1;
 
     // ---- comparator model: latch-based clock gate, decision on the rising edge of CLKC --------
+    // The analog is modelled in LSB of the trim at VOUT: VOUT - VREF = (TRIM - 32 + offset) LSB.
+    // The DAC's half unit puts the trip point half an LSB above the output's zero, so
+    // Q = (TRIM + offset > 32.5) and the search ends on round(32 - offset), clamped to 0..63
+    // (a tie rounds down). Q follows the decision T_CMP later and holds.
     logic gate_q;
     always @* if (!CLK) gate_q = CMPEN;          // transparent while CLK is low
     wire CLKC = CLK & gate_q;
@@ -303,7 +288,7 @@ module dtm_cal_tb;
             clk_en = 1'b1;
         end
 
-        // figures, last lines
+        // figures, last lines, then BENCH PASS or BENCH FAIL (non-zero exit)
         $display("done_cycles = %0d", done_cycles_nominal);
         $display("failures = %0d", failures);
         $display("reset_x_outputs = %0d", reset_x_outputs);
