@@ -1,13 +1,4 @@
-# dewtrim_multiplier: build, test and sign-off.
-#   make netlist  leaf schematics -> build/xschem/NAME.spice (xschem, the kit's xschemrc)
-#   make cosim    calibration FSM -> build/cosim/dtm_cal_cosim.vvp (Icarus, for ngspice's d_cosim)
-#   make test     the project's test: everything built from source, the tcltest suite of the
-#                 measurement code, then `signoff run` whole on each configuration in signoff/
-#   make meas-test   the tcltest suite alone
-#   make signoff  netlists and FSM built, then `signoff run` on each configuration in signoff/
-#   make demo     the whole circuit at typical, from the supply ramp to the product:
-#                 prints K, the offset before and after trim and DONE's cycle, and writes
-#                 build/demo/startup.png
+# dewtrim_multiplier: build, test and sign-off
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
@@ -23,6 +14,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 .PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean
 all: netlist cosim
 
+# check the tools and the kit
 check-tools:
 	@for t in xschem ngspice iverilog tclsh signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
@@ -30,37 +22,53 @@ check-tools:
 	@test -f /usr/local/lib/ngspice/ivlng.so -o -f /usr/lib/ngspice/ivlng.so || \
 	  { echo "missing tool: ngspice's ivlng.so (d_cosim for Icarus)" >&2; exit 1; }
 
+# netlist the leaf schematics into build/xschem/
 netlist: check-tools $(NETLISTS)
 
-# xschem needs a .xschem folder in HOME, and 'undo_type memory' when many runs start together.
+# Give xschem a .xschem folder in HOME and 'undo_type memory', or some runs exit 1 with no
+# netlist when many start together.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem "$$HOME/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
+# build the calibration FSM for ngspice's d_cosim (Icarus)
 cosim: check-tools $(COSIM)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s dtm_cal_cosim $(RTL)
 
+# run the project's test, as CI does
 test: netlist cosim meas-test signoff
 
+# run the tcltest suite of meas/
 meas-test:
 	@command -v tclsh >/dev/null || { echo "missing tool: tclsh" >&2; exit 1; }
 	tclsh tests/all.tcl
 
+# run signoff on each configuration in signoff/
 signoff: netlist cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
+# install gnuplot for the demo's plot where it is missing (Debian package gnuplot-nox, as root)
 check-demo-tools:
-	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot (Debian package gnuplot-nox)" >&2; exit 1; }
+	@command -v gnuplot >/dev/null || { \
+	  if [ "$$(id -u)" = 0 ]; then \
+	    echo "demo: gnuplot is missing; installing gnuplot-nox with apt-get"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; \
+	  else \
+	    echo "missing tool: gnuplot (Debian package gnuplot-nox; run make demo as root to install it)" >&2; exit 1; \
+	  fi; }
+	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot, not installed" >&2; exit 1; }
 
+# run the whole circuit at typical: K, the offsets before and after trim, DONE's cycle and
+# build/demo/startup.png
 demo: netlist cosim check-demo-tools
-	signoff sim signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
-	signoff sim signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
+	signoff sim -j 1 signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
+	signoff sim -j 1 signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
 	  $(DEMO_RUN).multiply/spec/multiply/tt_1v80_27c build/demo
 

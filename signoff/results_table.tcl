@@ -1,10 +1,6 @@
-# results_table.tcl -- the README's table of results, from a sign-off run's spec/table.md.
-#
-# usage: tclsh signoff/results_table.tcl TABLE_MD RUN_LABEL
-#
-# Prints a markdown table: row, limit, worst figure with its unit, where (corner, sample),
-# and the status as the sign-off tool wrote it (which says schematic or extracted), each
-# line naming RUN_LABEL. The README's table between its RESULTS markers is this output.
+# results_table.tcl: the README's table of results
+
+# The README's table between its RESULTS markers is this script's output.
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh signoff/results_table.tcl TABLE_MD RUN_LABEL"
     exit 2
@@ -13,6 +9,7 @@ lassign $argv file label
 if {[catch {open $file} f]} { puts stderr "results_table: $f"; exit 1 }
 set lines [split [read $f] \n]
 close $f
+# keep the status as the sign-off tool wrote it, which says schematic or extracted
 set rows {}
 foreach line [lrange $lines 2 end] {
     if {[string trim $line] eq ""} continue
