@@ -1,43 +1,224 @@
-Design review: cases from the second review of the plan
-========================================================
+Design review
+=============
 
-The second review read the plan and the specification and simulated nothing. Each case below
-held for the plan as it was written (reset switches held off at a replica voltage VGOFF so
-that a 1 pS channel would keep each squarer gate near VG). What the project did about each,
-and the run that shows it, follow.
+The table holds every failing case that the design reviews of dewtrim_multiplier found, with
+its severity, the fix in the design (or the reason for none) and the test or run that covers
+it, with its result. R1 to R11 come from the first round, before any circuit was drawn. S1 and
+S2 come from a second round on the same design, and D1 to D5 from the round before the core's
+layout, the model and the logic views.
 
-1. Off reset switches rectify correlated inputs
------------------------------------------------
+Severity is high where the design as it stood misses a limit of the specification at some
+corner, medium where a bench or row could pass a faulty design, and low where a reported
+figure without a limit describes the wrong thing.
 
-An off switch whose gate sits near its source conducts in subthreshold, and its current is
-exponential in the voltage of its lower terminal. With V1 = V2 the A gates swing by about
-±90 mV while the B gates stay still, so the channel charges the A gates on one half-cycle
-more than it discharges them on the other. The gates climb until the mean channel current is
-zero, some 50 mV above VG, and the extra overdrive shows up as an output offset far larger
-than full scale. A millisecond bench with DC inputs never sees it.
+Figures are from the CI run of 2026-12-24 (clean clone, ``make test``, ``signoff run
+signoff/multiplier.toml``) on the schematic leaves, because no block was drawn then. That run
+predates the change of the core's input plates to four 11 x 11 um units (D1). You can rerun any
+test named here at one corner with ``signoff sim signoff/multiplier.toml BENCH --corner
+CORNER``.
 
-What was done: the switches' gates are driven by RSTG itself, whose low level is VSS, so an
-off switch has Vgs of about -0.7 V and its channel carries nothing measurable at full swing
-(the VGOFF port of the plan is gone from dtm_core). The project's own row
-``offset_drift_sine`` (bench ``holdsine``: V1 = V2 = 200 mV-peak 10 kHz sines for 1 ms after
-DONE, clock stopped, gmin = 1e-15) holds the change of the mean output to ±5 mV at every
-corner.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
 
-2. A 1 pS off channel cannot hold the gates against junction leakage when hot
------------------------------------------------------------------------------
-
-At ff, 1.98 V, 85 °C each gate leaks to the substrate through its switch's junction
-(0.36 pA in the plan's figure). A 1 pS channel supplies that only some 78 mV below VG, which
-would take a squarer near the edge of strong inversion, and every transient bench ends too
-soon to show it. With the channel fully off (case 1) nothing restores the gates at all: they
-droop together at I_leak / C_T, and any mismatch of the leakage becomes offset drift.
-
-What was done: the gates have no DC path after DONE, so the IP must be recalibrated
-(a release of RST_N) within a stated interval. The hold bench's stress case (one extra
-switch junction on one gate, 100 % leakage mismatch, ff_1v98_85c) sets that interval from
-the locked hold limit: 5 mV over 1 ms. The common droop over the same millisecond is a
-fraction of a millivolt of gate voltage. At the end of the interval at ff_1v98_85c the hold
-bench measures K again from the four full-scale points (figures k_end_nominal_per_v and
-k_end_stress_per_v), and the project's own row ``linearity_after_hold`` (bench ``holdlin``:
-the 9 x 9 grid from 1.06 ms, clock stopped, gmin = 1e-15) holds the linearity error to the
-specification's 3 %. The interval is stated with the ports in the README.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R1
+     - The first cross-summing sent the same mix of squarer halves to X and Y, so I_X = I_Y
+       and K was about 0 at every corner, while the DAC still trimmed and startup passed.
+     - High
+     - X takes half of A and a mirror copy of half of B, and Y takes the other halves
+       (dtm_core). The FSM clears a bit when Q = 1 (VOUT > VREF).
+     - multiply prints the four full-scale outputs at every corner (rows k_typical,
+       k_corners). startup's search runs at three corners and over ten mismatch samples.
+     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 10.11 /V at tt.
+       Trimmed offset within 3.1 mV over the samples. The FSM bench's polarity case is not
+       built yet (pending: fsm-bench).
+   * - R2
+     - At ss_1v62_0c the pfet_01v8 threshold is about 1.11 V. The load node sat near 0.2 V and
+       dipped 35 mV at full scale, while the hottest squarer half needed a Vdsat of
+       0.23-0.27 V, which compressed the corners of the grid.
+     - High
+     - pfet loads and mirrors at Vov_p of about 0.17 V, sinks at Vov of about 0.09 V.
+     - multiply prints headroom_mv, the smallest Vds - Vdsat of the squarer halves, loads and
+       mirror outputs at OUTX and OUTY over the four points, at every corner. linearity at
+       every corner.
+     - 106 mV at ss_1v62_0c against a rule of 70 mV, 343 mV at tt. Linearity error 0.33 % at
+       worst (ff_1v98_85c).
+   * - R3
+     - C1 = C2 = k CT with k = 0.5 leaves nothing for CB, the MOS gate and the switch. A real
+       k is 0.45 at most, and K fell to 7-9 /V.
+     - High
+     - C1 and C2 sized for k = C1/CT of about 0.447, with the gate, the switch and the wiring
+       counted in CT.
+     - multiply (row k_typical). The core's K from the model bench's block fit is not built
+       yet.
+     - K 10.11 /V at tt (limit 9.5-10.5).
+   * - R4
+     - Megaohm res_high_po feedback arms at the amplifier's inputs, with the kit's end
+       capacitance, put a pole at 1-2 MHz. The phase margin was 30-37 deg against 55 deg, and
+       a lead capacitor only moved the failure to bandwidth at ss, 85 C.
+     - High
+     - A differential-difference amplifier senses OUTX and OUTY with no resistors. Its gain
+       is set by a divider on VOUT with a 41 kohm tap and a 100 fF lead capacitor.
+     - stability (loop gain by Middlebrook's double injection, the kit's resistor model) at
+       three corners (row amp_phase_margin). bandwidth at ss, 85 C.
+     - Phase margin 64-80 deg. Bandwidth 1.99 MHz (limit 1.5 MHz).
+   * - R5
+     - VREF on a 450 kohm string tap with 0.3 pF dipped 65-150 mV at each clock edge while
+       VOUT with 2 pF dipped 15-30 mV, so the search trimmed to a corrupted threshold.
+     - High
+     - 2 pF MIM on VREF. 200 kohm in series with each comparator gate, because the 40:1 ratio
+       of the source resistances still turned the common kick into a differential one.
+     - startup at every corner prints kick_vout_mv and kick_vref_mv around the first decision
+       (rows offset_trimmed, offset_trimmed_mismatch).
+     - Trimmed offset within 1.4 mV at the three corners.
+   * - R6
+     - A set-compare-keep search leaves up to 1 LSB on one side. The LSB grows by 25 % at
+       85 C with a fixed unit current, and the DAC's DNL had no budget. The sum reached
+       10.5-11.4 mV at ff_1v98_85c against 10 mV.
+     - High
+     - A half unit steered by DONE makes the search round. The unit current comes from the
+       I0 replica (NBD). Units of 25 um2 hold the DNL.
+     - dacstep at every corner and over ten samples (rows trim_dnl, trim_span_low,
+       trim_span_high). startup (rows offset_trimmed, offset_trimmed_mismatch).
+     - DNL 0.23 LSB at worst over the samples. Span -124 and +121 mV at worst (ss_1v62_0c).
+       Trimmed offset within 3.1 mV.
+   * - R7
+     - The kit gives all four gates equal junction leakage and draws only Vt mismatch, so the
+       cross-summing cancels the droop and the hold row reads about 0 for any design.
+       ngspice's gmin (0.65 pA) is larger than the real leakage.
+     - Medium
+     - The hold bench adds a stress case with one extra kit diode of a switch junction's size
+       on GA1 and takes the worse case. gmin = 1e-15 S. The row also runs over ten samples at
+       ff_1v98_85c.
+     - hold at ff_1v98_85c, nominal and ten samples (rows offset_drift,
+       offset_drift_mismatch).
+     - -3.10 mV nominal, -3.13 mV in the worst sample (limit 5 mV). The nominal case alone
+       reads about 0.
+   * - R8
+     - With the switch gates at 0 V the only restoring path conducts about 0.45 V below VG,
+       so after 0.1-0.2 s at ff, 85 C the gates droop until the squarers cut off.
+     - High
+     - Superseded by S1 and S2. A VGOFF that holds the switches near conduction rectifies
+       correlated inputs, so the switches now turn off at VSS, the gates have no DC path and
+       the IP is recalibrated at least every 1 ms at 85 C.
+     - holdsine (row offset_drift_sine), holdlin (row linearity_after_hold), hold's
+       k_end_nominal_per_v and k_end_stress_per_v.
+     - Mean drift 0.54 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
+       millisecond at ff_1v98_85c equal their values before it. The datasheet's equilibrium
+       operating point and the long hold record are not built yet (pending: datasheet).
+   * - R9
+     - From 0 to 85 C the kit's mu_n falls 38 % and mu_p 24 %, so sqrt(mu_n/mu_p) loses
+       0.8-1.1 dB. With resistive loading and a resistor-defined Vov0 the shift of K reached
+       -1.1 to -1.9 dB against 1 dB.
+     - High
+     - One model bin (L = 4 um) for squarers, loads and mirrors, no resistive load on the
+       core, and a falling Vov0 from the bias's res_high_po drop over a near-threshold diode.
+     - ktemp at the three corners, whole circuit at 0, 27 and 85 C (row k_temperature).
+     - -0.08 to +0.19 dB (limit 1 dB).
+   * - R10
+     - Diode loads that carry four times the peak signal current swing at most Vov_p/4
+       differentially, so an amplifier gain of 2 gives K of about 2 /V.
+     - High
+     - Amplifier gain 11.5, set by the divider of dtm_rnet (21 + 2 units).
+     - multiply, linearity, bandwidth.
+     - K 10.11 /V. Linearity error 0.33 % at worst. Bandwidth 1.99 MHz.
+   * - R11
+     - Any DC input while RSTG is high is stored on the gates and nulled as offset, so a bench
+       that applies V2 before DONE measures a wrong K.
+     - Medium
+     - Every whole-circuit bench holds its inputs at common mode until after DONE, and fails
+       if DONE rose later than 1 us before its inputs move (benches/fsmdone.spice). The
+       README's port table gives the rule.
+     - multiply, linearity, thd, bandwidth, hold, holdsine.
+     - Every bench found DONE before its inputs moved.
+   * - S1
+     - Reset switches held off at a replica voltage VGOFF conduct in subthreshold. With
+       V1 = V2 the A gates swing by about 90 mV while the B gates stay still, so the channel
+       charges the A gates more on one half-cycle than it discharges them on the other. The
+       gates climb some 50 mV above VG and the output offset exceeds full scale. A bench with
+       DC inputs never sees it.
+     - High
+     - The switches' gates are driven by RSTG, whose low level is VSS, so an off switch has a
+       Vgs of about -0.7 V and carries nothing measurable at full swing. The VGOFF port is
+       gone from dtm_core.
+     - holdsine: V1 = V2 = 200 mV-peak 10 kHz sines for 1 ms after DONE, clock stopped,
+       gmin = 1e-15 S, at every corner (row offset_drift_sine, limit 5 mV).
+     - 0.54 mV at worst (ff_1v98_85c).
+   * - S2
+     - At ff_1v98_85c each gate leaks 0.36 pA to the substrate through its switch's junction.
+       A 1 pS off channel supplies that only some 78 mV below VG, and with the channel fully
+       off (S1) nothing restores the gates. They droop together at I_leak/CT, and any
+       mismatch of the leakage becomes offset drift.
+     - High
+     - The gates have no DC path after DONE, so the IP must be recalibrated (a release of
+       RST_N) at least every 1 ms at 85 C, as the README states with the ports. The hold
+       bench's stress case sets that interval against the 5 mV hold limit.
+     - hold's stress case and its K after the millisecond. holdlin: the 9 x 9 grid from
+       1.06 ms, clock stopped, gmin = 1e-15 S (row linearity_after_hold, limit 3 %).
+     - -3.10 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
+       the millisecond 0.33 %. The interval at lower temperature is not characterised yet.
+   * - D1
+     - The layout drew CB as one 11 x 11 um unit while the schematic has 7.6 x 7.6 um. netgen
+       merges parallel MIMs and compares their area, so C1 and C2 split into units still
+       match but a CB of another area fails LVS. Matching the schematic to a unit CB raises CT
+       from 2.21 to 2.38 pF, k from 0.446 to 0.420 and K from 10.11 to 8.95 /V.
+     - High
+     - CB keeps its own size (7.6 x 7.6 um). C1 and C2 are entered in the schematic as four
+       11 x 11 um units each, so the schematic counts the units' perimeter as drawn (about
+       +1.7 %). Dummies are shorted. The rows are rerun once and G is re-centred on the
+       extraction.
+     - LVS in dtm_core's analog configuration, k_typical on the extracted core, bandwidth at
+       ss, 85 C.
+     - Done in the schematic. Layout and LVS in progress.
+   * - D2
+     - The FSM's bench runs five clock edges with RST_N unknown before asserting it. The
+       synchroniser fills with ones, the unknown state reaches the default branch, and that
+       branch sets every output, so an output removed from the reset branch still reads known
+       and fsm_reset_unknowns is 0 for any design.
+     - Medium
+     - The clock is held while RST_N and Q are unknown, RST_N falls, and the outputs are
+       counted before any edge and one cycle later.
+     - The logic fault drops one output from the reset branch and must raise
+       fsm.reset_x_outputs.
+     - Not built yet.
+   * - D3
+     - With the switch gate at VSS a gate settles where the off channel's subthreshold
+       current balances the junction leakage, a few hundred mV below VG. The squarers are
+       then near or below threshold and K is about 0, so the planned "leakage equilibrium"
+       offset describes a core that is off. The planned time constant from the junction's
+       conductance gives seconds to thousands of seconds, where the channel's 9 pS gives
+       0.25 s.
+     - Low
+     - The operating point prints gate voltages, squarer currents and K, and the datasheet
+       states the core's state there. The time constant is CT dV/dI from two operating points
+       with a 10 fA test current, and the time from DONE to cut-off comes from a long
+       transient (make target).
+     - The datasheet's equilibrium figures and the make target's record.
+     - Not built yet.
+   * - D4
+     - The model's HD3 grows as the square of the amplitude. From 0.0275 % at 100 mV the 1 %
+       point is near 600 mV, three times the fitted 200 mV and an output of 1.2 V peak, past
+       the supply. The dynamic range of about 59 dB would pass the stretch row by
+       extrapolation, while the noise budget gives about 47 dB.
+     - Medium
+     - The model clips at the amplifier's measured swing, the sweep stays inside the fitted
+       range, and the bench prints which limit set the top amplitude.
+     - dynrange's printed limit and figure.
+     - Not built yet.
+   * - D5
+     - The AM spur was the largest tone other than the sidebands, which includes DC, so 1 mV
+       of residual offset against 0.2 V sidebands reads -46 dBc. The model holds no linear
+       feedthrough, the circuit's real spur (about 3 mV of carrier at one sigma of squarer
+       mismatch, -36 dBc).
+     - Low
+     - DC is excluded. a10 v1 and a01 v2 are fitted from the grid. The carrier and
+       modulation feedthrough are measured on transistors over ten mismatch samples (make
+       target, recorded), and the datasheet says which terms the model holds.
+     - model.am_spur_dbc and the feedthrough record.
+     - Not built yet.

@@ -82,9 +82,12 @@ sky130A kit in `$PDK_ROOT`). Two commands:
 
     make demo    # the whole circuit at typical, from the supply ramp to the product: prints K,
                  # the offset before and after trim and DONE's cycle, writes build/demo/startup.png
-                 # (needs gnuplot: apt-get install gnuplot-nox)
     make test    # the project's test, as CI runs it: netlists and the FSM built from source,
                  # the tcltest suite of meas/, then `signoff run` whole on each configuration
+
+`make demo` takes about a minute and draws its plot with gnuplot. Where gnuplot is missing and
+you run as root, it installs the Debian package gnuplot-nox with apt-get first, as CI installs
+make and Tcl. Otherwise it stops and names the package.
 
 `make test` needs `signoff`, the project's sign-off tool (`signoff help`): it runs every bench
 at the corners of the locked limits and holds each figure to the specification. Its last line
@@ -104,12 +107,58 @@ signed off while a row stands there.
 | CLK | in | 1 MHz calibration clock; may stop after DONE |
 | RST_N | in | low during the supply ramp; each release recalibrates (DONE 28 cycles after the release); release it again at least every 1 ms at 85 °C (below) |
 | DONE | out | high once the trim is set |
+| RSTG, TRIM5–TRIM0, CMPEN, Q, CLKC | out | observation only: the buffered FSM outputs, the comparator's decision and its gated clock |
 
 The squarer gates have no DC path once calibrated: junction leakage moves them. **Recalibrate
 (pulse RST_N) at least every 1 ms at 85 °C**: the hold bench's stress case (one gate leaking
 twice as much as the others, ff_1v98_85c) moves the offset by up to 3.1 mV in 1 ms (schematic,
 the CI run of 2026-12-24), and K after that millisecond equals K before it. The interval at
 lower temperature is not characterised yet.
+
+## Benches
+
+Every whole-circuit bench includes `benches/harness.spice`: a 10 µs supply ramp from 0, RST_N
+low through the ramp and released at 11 µs, a 1 MHz clock with 1 ns edges (first rising edge at
+0.5 µs), every source through 1 kΩ, 2 pF on VOUT and IREF of 1 µA from a 100 MΩ source. Each
+also includes `benches/fsmdone.spice`, which voids the run if DONE rises later than 1 µs before
+the inputs move or the clock stops, or if DONE falls or RSTG rises after DONE. You can run one
+bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_1v80_27c`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| startup | inputs at common mode through the whole run | offset_untrimmed_mv (reset code, the microsecond before the first trial), offset_trimmed_mv (10 µs from 5 µs after DONE), done_cycles, trim_code, kick_vout_mv and kick_vref_mv (within 300 ns of the first decision), and startup.txt for the plot |
+| multiply | the four full-scale points (±200 mV on each input) from 45 µs, 10 µs each, averaged over the last 3 µs | out_pp_mv, out_pm_mv, out_mp_mv, out_mm_mv, k_per_v, headroom_mv (smallest Vds − Vdsat of the devices at OUTX and OUTY) |
+| power | inputs at common mode, clock running after DONE | total_uw and idd_ua over 45–55 µs |
+| linearity | 9 × 9 grid over ±200 mV from 45 µs, 3 µs a point, averaged over the last 1 µs | error_pct, k_fit_per_v, offset_fit_mv (meas/surface.tcl) |
+| thd | V2 = 200 mV from 45 µs, a 100 mV-peak 10 kHz sine on V1 from 50 µs | thd_pct, fund_mv (meas/thd.tcl, whole periods from 60 µs) |
+| bandwidth | V2 = 200 mV from 45 µs, seven 10 mV tones from 0.1 to 6 MHz on V1 from 50 µs | gain_1_db to gain_7_db, bw_mhz (meas/tones.tcl, one 10 µs period from 60 µs) |
+| hold (command) | clock stopped after DONE, inputs at common mode for 1 ms, then the four points; nominal, and with one extra switch junction's diode on GA1; gmin = 1e-15 S | drift_nominal_mv, drift_stress_mv, drift_mv (the larger), k_end_nominal_per_v, k_end_stress_per_v |
+| ktemp (command) | multiply at 0, 27 and 85 °C at the corner's process and supply | k_0c_per_v, k_27c_per_v, k_85c_per_v, k_shift_db |
+| stability | dtm_ota in its loop with dtm_rnet and 2 pF, core in reset, loop broken at the amplifier's output by Middlebrook's double injection | pm_deg, ugf_mhz, t0_db |
+| holdsine | V1 = V2 = 200 mV-peak 10 kHz sines in phase, clock stopped after DONE, gmin = 1e-15 S | mean_start_mv, mean_end_mv, drift_mv |
+| dacstep | the analog chain without the FSM, core in reset, codes 0 to 63 for 2 µs each, HALF low | lsb_mv, span_lo_mv, span_hi_mv (reach either side of code 32), dnl_max_lsb |
+| holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
+
+## Measurement commands
+
+The commands in `meas/` read tables that ngspice writes with `set wr_vecnames`,
+`set wr_singlescale` and `wrdata`, and print their figures as `name = number`. Bad input gives
+one message on stderr, exit status 1 and no figure, and a usage error gives exit status 2. A
+fundamental or input tone under 1 % of √2 times the signal's AC rms, or any tone under 1 µV,
+counts as absent, which is an error. The data must hold at least four samples a period of the highest frequency
+analysed.
+
+| Command | Prints |
+|---|---|
+| `surface.tcl ?-fullscale V? ?-ref REFCOL? FILE V1COL V2COL OUTCOL` | k_fit_per_v and offset_fit_mv of the fit K·V1·V2 + c0, and error_pct, the largest error as a % of \|K\|·fullscale² (default 0.2 V); at least a 3 × 3 grid |
+| `thd.tcl FILE TIMECOL COL F0 TSTART ?NHARM?` | fund_mv and thd_pct over the whole periods of F0 from TSTART, harmonics 2 to NHARM (default 9) |
+| `tones.tcl ?-base HZ? ?-atleast? FILE TIMECOL INCOL OUTCOL TSTART F1 F2 ...` | gain_i_db at each tone and bw_mhz; every tone must be a multiple of the base (default F1) |
+| `bw.tcl ?-atleast? ?-amp? ?-in INCOL? FILE FREQCOL GAINCOL` | gain_ref_db at the lowest frequency and bw_mhz; with -amp the column holds amplitudes |
+| `ktemp.tcl K_0C K_27C K_85C` | k_shift_db, the larger in magnitude of the shifts at 27 and 85 °C from K at 0 °C |
+| `k4.tcl OPP OPM OMP OMM A B` | k_per_v = (OPP − OPM − OMP + OMM)/(4AB) |
+
+The -3 dB point is interpolated linearly in dB against log frequency, and with -atleast a gain
+that never falls 3 dB gives the highest frequency as a lower bound.
 
 ## Layout of the repository
 
