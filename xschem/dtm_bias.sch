@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {dtm_bias: bias and VREF} -200 -1000 0 0 0.4 0.4 {}
-T {Reference diodes, all 2/2 at 1 uA: MN0 sinks IREF (Vov 0.1 V) and MN1 copies it into the PB diode MP0; MP1 copies PB
+T {Reference diodes, all 2/2 at 1 uA: MN0 sinks IREF at a Vov of 0.1 V and MN1 copies it into the PB diode MP0, and MP1 copies PB
 into the NBA diode MN2. Every branch is fed from IREF, so the block needs no start-up circuit.} 40 -65 0 0 0.15 0.15 {}
-T {VG = Vgs(MT) + 2 uA RVG: MP2a and MP2b (1 uA each) drive RVG (100 kohm, 0.2 V) and MT (40/4, near weak inversion, so its Vgs
-stays near Vth and falls with temperature). Vov0 = VG - Vth then falls with temperature, which makes up for the fall of
-sqrt(mu_n/mu_p) in K.} 40 115 0 0 0.15 0.15 {}
+T {VG = Vgs(MT) + 2 uA RVG. MP2a and MP2b (1 uA each) drive RVG (100 kohm, 0.2 V) and MT (40/4), which runs near weak inversion,
+so its Vgs stays near Vth and falls with temperature. Vov0 = VG - Vth then falls with temperature, which makes up for the fall
+of sqrt(mu_n/mu_p) in K.} 40 115 0 0 0.15 0.15 {}
 T {Replica: MR is a squarer half (2.4/4) at Vov0, 2.5 uA. MRP and MRP2 copy its current 1:1 into MNB, one I0 sink unit (18/8),
-which gives NB. MRP3 (0.42/2.1) copies about 1/8 of it (0.3 uA, narrow-width shift measured) into the NBD diode.
-So I0 and the DAC's LSB follow beta_n Vov0^2.} 40 315 0 0 0.15 0.15 {}
-T {NBD diode MND: 32 units equal to a DAC unit (2.5/10), so a DAC unit carries 10 nA;
-32 rather than 8 so that 0.3 uA charges NBD and the DAC's gates within 7 us of the ramp} 40 535 0 0 0.15 0.15 {}
+which gives NB. MRP3 (0.42/2.1) copies about 1/8 of it, 0.3 uA with the narrow-width shift measured, into the NBD diode.
+I0 and the DAC's LSB thus follow beta_n Vov0^2.} 40 315 0 0 0.15 0.15 {}
+T {NBD diode MND: 32 units equal to a DAC unit (2.5/10), so a DAC unit carries 10 nA.
+32 rather than 8 let 0.3 uA charge NBD and the DAC's gates within 7 us of the ramp.} 40 535 0 0 0.15 0.15 {}
 T {CREF: 2 pF (31.6 x 31.6 um) on VREF, equal to the 2 pF on VOUT, so a comparator kick moves both inputs alike} 1020 755 0 0 0.15 0.15 {}
 T {Estimated wire loads} 20 955 0 0 0.15 0.15 {}
-T {VREF string, VDD side: RREF0-RREF22, 23 units of dtm_rnet's resistor (0.69/46, 22.2 kohm). dtm_rnet's VREF divider
-is the VSS side, so VREF = VDD/2 by matching; 1.8 uA at tt.} 20 1135 0 0 0.15 0.15 {}
+T {VREF string, VDD side: RREF0-RREF22 are 23 units of dtm_rnet's resistor (0.69/46, 22.2 kohm). dtm_rnet's VREF divider
+is the VSS side, so VREF = VDD/2 by matching, with 1.8 uA at tt.} 20 1135 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}
 C {ipin.sym} -200 -760 0 0 {name=P3 lab=IREF}

@@ -7,27 +7,27 @@ E {}
 T {dtm_comp: StrongARM comparator} -200 -1000 0 0 0.4 0.4 {}
 T {Gate resistors RIP and RIN, 200 kohm (0.35/196): with the pair's 0.5 pF they keep each
 decision's kick inside the comparator for 100 ns, so the 40:1 source impedances of VOUT
-and VREF cannot turn a common kick into a differential error; they carry no DC current.} 40 -85 0 0 0.15 0.15 {}
-T {Input pair MI1 and MI2, 6/10 (60 um2): 0.61 mV sigma for the pair. Sources on VSS and
-drains held at 0 V in precharge, so each phase starts and ends with the same gate charge
+and VREF cannot turn a common kick into a differential error. They carry no DC current.} 40 -85 0 0 0.15 0.15 {}
+T {Input pair MI1 and MI2, 6/10 (60 um2), 0.61 mV sigma for the pair. The sources sit on VSS and
+the drains are held at 0 V in precharge, so each phase starts and ends with the same gate charge
 and no kick is left for the next decision.} 840 -85 0 0 0.15 0.15 {}
-T {Evaluation switches MS1 and MS2 (2/0.5): the StrongARM tail split and moved above the
-pair, long for low leakage; their mismatch reaches the input divided by more than 50} 40 185 0 0 0.15 0.15 {}
+T {Evaluation switches MS1 and MS2 (2/0.5) are the StrongARM tail, split and moved above the
+pair, and long for low leakage. Their mismatch reaches the input divided by more than 50.} 40 185 0 0 0.15 0.15 {}
 T {Latch nFETs ML1 and ML2 (2/2): after a pre-gain of 3.2 their mismatch gives 0.74 mV
 sigma at the input, the largest latch term} 840 185 0 0 0.15 0.15 {}
-T {Latch pFETs MP1 and MP2 (2/1): they turn on last, so their mismatch reaches the input
+T {Latch pFETs MP1 and MP2 (2/1) turn on last, so their mismatch reaches the input
 divided by more than 50} 40 435 0 0 0.15 0.15 {}
-T {Precharge MR1 and MR2: OUTN and OUTP at VDD while CLKC is low, with no static current;
-small, they reset 40 fF in a few ns} 840 435 0 0 0.15 0.15 {}
-T {Precharge MR3 and MR4: XP and XN at VDD with CXP and CXN, so every decision starts
+T {Precharge MR1 and MR2 hold OUTN and OUTP at VDD while CLKC is low, with no static current.
+They are small and reset 40 fF in a few ns.} 840 435 0 0 0.15 0.15 {}
+T {Precharge MR3 and MR4 hold XP and XN at VDD with CXP and CXN, so every decision starts
 from the same state} 40 685 0 0 0.15 0.15 {}
 T {CXP and CXN, 60 fF (5.5 x 5.5 um): when MS1 closes, charge sharing pulls YP near VDD,
-so MI1 integrates in saturation (gm/I about 5 /V) before ML1 turns on; without them the
-pre-gain halves and the latch dominates the offset} 840 665 0 0 0.15 0.15 {}
-T {Output inverters, minimum size, each output loaded alike: OUTN to S (S rises when
-INP > INN) and OUTP to R} 40 935 0 0 0.15 0.15 {}
-T {SR latch of two NORs, Q = !(R | QB) and QB = !(S | Q), series pFETs at twice minimum:
-Q = 1 when INP > INN at the rising edge of CLKC, held until the next rising edge} 40 1185 0 0 0.15 0.15 {}
+so MI1 integrates in saturation (gm/I about 5 /V) before ML1 turns on. Without them the
+pre-gain halves and the latch dominates the offset.} 840 665 0 0 0.15 0.15 {}
+T {Output inverters, minimum size, load each output alike: OUTN drives S, which rises when
+INP > INN, and OUTP drives R} 40 935 0 0 0.15 0.15 {}
+T {SR latch of two NORs, Q = !(R | QB) and QB = !(S | Q), with series pFETs at twice minimum.
+Q = 1 when INP > INN at the rising edge of CLKC, held until the next rising edge.} 40 1185 0 0 0.15 0.15 {}
 T {Estimated wire loads} 20 1805 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {dtm_dac: 6-bit trim DAC} -200 -1000 0 0 0.4 0.4 {}
-T {Units MU5-MU0, 32, 16, 8, 4, 2 and 1 of them, each its own instance for its own mismatch draw: 2.5/10, 25 um2 for 3-sigma DNL <= 0.5 LSB,
-10 nA each in weak inversion from NBD. Bit i sinks its units from OUTX when Ti is high and from OUTY when low, so code*Iu leaves OUTX,
+T {Units MU5-MU0 (32, 16, 8, 4, 2 and 1 of them, each its own instance for its own mismatch draw) are 2.5/10, 25 um2 for 3-sigma DNL <= 0.5 LSB,
+and carry 10 nA each in weak inversion from NBD. Bit i sinks its units from OUTX when Ti is high and from OUTY when low, so code*Iu leaves OUTX,
 (63 - code)*Iu leaves OUTY, and a higher code raises VOUT.} 40 -325 0 0 0.15 0.15 {}
-T {Steering switches MSX and MSY of every bit: 0.42/0.5, long for low leakage; Vds is near 0 when off} 40 -205 0 0 0.15 0.15 {}
+T {Steering switches MSX and MSY of every bit: 0.42/0.5, long for low leakage, with Vds near 0 when off} 40 -205 0 0 0.15 0.15 {}
 T {Inverters MIP and MIN, one pair a bit and one for HALF: minimum size} 40 -165 0 0 0.15 0.15 {}
-T {Half unit MH (1.25/10, 5 nA), steered by HALF (DONE): to OUTY during the search and to OUTX once done, so the output ends
-half an LSB above the searched code and the set-compare-clear search rounds instead of truncating} 40 1435 0 0 0.15 0.15 {}
+T {Half unit MH (1.25/10, 5 nA) is steered by HALF (DONE), to OUTY during the search and to OUTX once done. The output then ends
+half an LSB above the searched code, so the set-compare-clear search rounds instead of truncating.} 40 1435 0 0 0.15 0.15 {}
 T {Estimated wire loads} 20 1655 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}

@@ -5,22 +5,22 @@ V {}
 S {}
 E {}
 T {dtm_ota: two-stage Miller difference amplifier} -200 -1000 0 0 0.4 0.4 {}
-T {NBA is not used: stage 2 takes its current from PB} -200 -600 0 0 0.15 0.15 {}
-T {Tails MT1 and MT2, 4 uA each: four 2/2 fingers of the PB diode, because the pfet threshold moves with finger width;
-one tail a pair, so both pairs run at one current density; Vsd >= 0.5 V at ss_1v62_0c} 40 -65 0 0 0.15 0.15 {}
-T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), 2 uA each near weak inversion, so gm1 = gm2 within 4 %.
-Pair 1 senses OUTX (-) and OUTY (+) with no resistive load on the core; pair 2 senses TAP (-) and VREFD (+).
+T {NBA is not used, because stage 2 takes its current from PB} -200 -600 0 0 0.15 0.15 {}
+T {Tails MT1 and MT2, 4 uA each, are four 2/2 fingers of the PB diode because the pfet threshold moves with finger width.
+One tail a pair keeps both pairs at one current density, with Vsd >= 0.5 V at ss_1v62_0c.} 40 -65 0 0 0.15 0.15 {}
+T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), run at 2 uA near weak inversion, so gm1 and gm2 agree within 4 %.
+Pair 1 senses OUTX (-) and OUTY (+) with no resistive load on the core, and pair 2 senses TAP (-) and VREFD (+).
 Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 11.5 from dtm_rnet.
-lvt keeps pair 1 working down to OUTX = 0.37 V (ss); CLEAD in dtm_rnet cancels pair 2's gate capacitance on TAP.
-Bulks at VDD: the body effect holds S2 near 0.75 V with TAP at 80 mV.} 40 325 0 0 0.15 0.15 {}
-T {Load mirror MNA and MNB (lvt 32/4, 4 uA): DA sits at 0.46-0.56 V, so pair 2 keeps 90 mV over Vdsat at ff_1v98_85c.
-128 um2 and the RDA/RDB degeneration bring its Vt mismatch to VOUT at 13 mV per mV (24 without).
-Its 1.2 pF of gate puts a pole-zero doublet near 5.5 MHz, 2.5x the crossing (about 8 deg).} 40 815 0 0 0.15 0.15 {}
-T {Stage 2, class A: MN2 (lvt 12/1, 6 uA) has the mirror's Vgs plus I*RDA, so DB sits at DA (1 mV systematic offset),
-and its 115 uS put the output pole near 3x the crossing into 2 pF. MP2 is eight 2/2 PB fingers, 8 uA: 6 uA for MN2
-and 2 uA into the VOUT divider; its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 16 uA in all.} 1440 815 0 0 0.15 0.15 {}
-T {Compensation: CC 0.16 pF (9 x 9 um, bottom plate on VOUT) puts the crossing gm1/(2 pi CC G) at 2.4 MHz (>= 2 MHz at ss, 85 C);
-RZ 130 kohm puts its zero near 8 MHz, close to the output pole, for about 8 deg more margin} 40 1265 0 0 0.15 0.15 {}
+lvt keeps pair 1 working down to OUTX = 0.37 V at ss, and CLEAD in dtm_rnet cancels pair 2's gate capacitance on TAP.
+With the bulks at VDD the body effect holds S2 near 0.75 V while TAP sits at 80 mV.} 40 325 0 0 0.15 0.15 {}
+T {Load mirror MNA and MNB (lvt 32/4, 4 uA) holds DA at 0.46-0.56 V, so pair 2 keeps 90 mV over Vdsat at ff_1v98_85c.
+With 128 um2 and the RDA/RDB degeneration its Vt mismatch reaches VOUT at 13 mV per mV (24 without).
+Its 1.2 pF of gate puts a pole-zero doublet near 5.5 MHz, 2.5 times the crossing, which costs about 8 deg.} 40 815 0 0 0.15 0.15 {}
+T {Stage 2 is class A. MN2 (lvt 12/1, 6 uA) has the mirror's Vgs plus I*RDA, so DB sits at DA with 1 mV of systematic offset,
+and its 115 uS put the output pole near 3 times the crossing into 2 pF. MP2 is eight 2/2 PB fingers, 8 uA, of which 6 uA feed MN2
+and 2 uA the VOUT divider. Its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 16 uA in all.} 1440 815 0 0 0.15 0.15 {}
+T {Compensation: CC of 0.16 pF (9 x 9 um, bottom plate on VOUT) puts the crossing gm1/(2 pi CC G) at 2.4 MHz, and at 2 MHz or more at ss, 85 C.
+RZ of 130 kohm puts its zero near 8 MHz, close to the output pole, for about 8 deg more margin.} 40 1265 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1305 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1755 0 0 0.15 0.15 {}
 T {Mirror degeneration RDA and RDB, 10 kohm (1/30): gm R = 0.8 halves the mirror's offset at VOUT, and the 40 mV drop

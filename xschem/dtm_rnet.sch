@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {dtm_rnet: matched gain dividers} -200 -1000 0 0 0.4 0.4 {}
-T {VOUT divider: RT20 and RT0-RT19 above the tap, RB0 and RB1 below, so TAP = VOUT/11.5 (G = 23/2).
-Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt (19.2 to 24.9 kohm over the res corners); their body capacitance goes to VSS.
-With the pairs' gm ratio (0.96) and 35 dB of loop gain the amplifier's gain is about 10.9, and the core's 0.926 per volt squared at full scale
-gives K near 10 /V at tt. The tap sees 41 kohm (45 kohm at res high).} 20 -325 0 0 0.15 0.15 {}
+T {VOUT divider: RT20 and RT0-RT19 above the tap and RB0 and RB1 below give TAP = VOUT/11.5 (G = 23/2).
+Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt and 19.2 to 24.9 kohm over the res corners, with its body capacitance to VSS.
+With the pairs' gm ratio of 0.96 and 35 dB of loop gain the amplifier's gain is about 10.9, and the core's 0.926 per volt squared at full scale
+gives K near 10 /V at tt. The tap sees 41 kohm, or 45 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
 T {VREF divider, twin of the VOUT divider: RQ20 and RQ0-RQ19 above VREFD, RC0 and RC1 below. With the 23 units of dtm_bias above VREF
 the string sets VREF = VDD/2 by matching. Each divider is 510 kohm and carries 1.8 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
 T {CLEAD, 100 fF (7 x 7 um) across the top of the VOUT divider: its zero cancels the pole of TAP's 41 kohm with pair 2's
-0.8 pF of gate, so pair 2 can match pair 1 in area. Bottom plate on VOUT, the low-impedance side.
+0.8 pF of gate, so pair 2 can match pair 1 in area. The bottom plate is on VOUT, the low-impedance side.
 The VREF divider needs none because VREFD is static.} 1020 515 0 0 0.15 0.15 {}
 T {Estimated wire loads of TAP and VREFD, the runs to the amplifier's pair 2} 20 855 0 0 0.15 0.15 {}
 C {ipin.sym} -200 -800 0 0 {name=P1 lab=VOUT}
