@@ -190,10 +190,9 @@ CORNER``.
    * - D3
      - With the switch gate at VSS a gate settles where the off channel's subthreshold
        current balances the junction leakage, a few hundred mV below VG. The squarers are
-       then near or below threshold and K is about 0, so the planned "leakage equilibrium"
-       offset describes a core that is off. The planned time constant from the junction's
-       conductance gives seconds to thousands of seconds, where the channel's 9 pS gives
-       0.25 s.
+       then near or below threshold and K is about 0, so a "leakage equilibrium" offset
+       describes a core that is off. A time constant from the junction's conductance gives
+       seconds to thousands of seconds, where the channel's 9 pS gives 0.25 s.
      - Low
      - The operating point prints gate voltages, squarer currents and K, and the datasheet
        states the core's state there. The time constant is CT dV/dI from two operating points
