@@ -34,8 +34,8 @@ the deck twice, the second time with the stress diode added.
 10.5 mV; INP recovered 40 times faster than INN while the latch sat near its trip point, so
 the common kick became a differential error. Matching VREF's capacitance to VOUT's (R5 in
 the review table) is not enough when the source resistances differ 40:1. Fix: 200 kΩ
-res_high_po in series with each input gate; the kick at the pins fell to 0.2-0.4 mV, every decision right at
-±0.5 mV at the three corners.
+res_high_po in series with each input gate; the kick at the pins fell to 0.2-0.4 mV, every
+decision right at ±0.5 mV at the three corners.
 
 ## dtm_comp: latch-dominated offset (first cut)
 Mismatch samples gave +1.7 and -3.7 mV. Cause: charge sharing pulled the pair's drains low so
