@@ -49,30 +49,30 @@ tran 5n 170u 0 20n
 
 * average VOUT - VREF over the last 0.5 us of each code
 let vo = v(vout) - v(vref)
-let vc = vector(64)
+let level = vector(64)
 let c = 0
 while c lt 64
   let t_end = 40u + 2u * (c + 1) - 0.05u
   let t_start = t_end - 0.5u
   meas tran m avg vo from=$&t_start to=$&t_end
-  let vc[c] = m
+  let level[c] = m
   let c = c + 1
 end
 
 * find the LSB from the end points and the largest step error
-let lsb = (vc[63] - vc[0]) / 63
+let lsb = (level[63] - level[0]) / 63
 let dnl = 0
 let c = 1
 while c lt 64
-  let d = abs((vc[c] - vc[c-1]) / lsb - 1)
-  let dnl = max(dnl, d)
+  let step_error = abs((level[c] - level[c-1]) / lsb - 1)
+  let dnl = max(dnl, step_error)
   let c = c + 1
 end
 
 * print LSB, the reach either side of the reset code 32, and DNL
 let lsb_mv = 1e3 * lsb
-let span_lo_mv = 1e3 * (vc[0] - vc[32])
-let span_hi_mv = 1e3 * (vc[63] - vc[32])
+let span_lo_mv = 1e3 * (level[0] - level[32])
+let span_hi_mv = 1e3 * (level[63] - level[32])
 let dnl_max_lsb = dnl
 print lsb_mv span_lo_mv span_hi_mv dnl_max_lsb
 .endc
