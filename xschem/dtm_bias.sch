@@ -17,8 +17,8 @@ T {NBD diode MND: 32 units equal to a DAC unit (2.5/10), so a DAC unit carries 1
 32 rather than 8 let 0.3 uA charge NBD and the DAC's gates within 7 us of the ramp.} 40 535 0 0 0.15 0.15 {}
 T {CREF: 2 pF (31.6 x 31.6 um) on VREF, equal to the 2 pF on VOUT, so a comparator kick moves both inputs alike} 1020 755 0 0 0.15 0.15 {}
 T {Estimated wire loads} 20 955 0 0 0.15 0.15 {}
-T {VREF string, VDD side: RREF0-RREF22 are 23 units of dtm_rnet's resistor (0.69/46, 22.2 kohm). dtm_rnet's VREF divider
-is the VSS side, so VREF = VDD/2 by matching, with 1.8 uA at tt.} 20 1135 0 0 0.15 0.15 {}
+T {VREF string, VDD side: RREFHa||RREFHb and RREF0-RREF22 are 23.5 units of dtm_rnet's resistor (0.69/46, 22.2 kohm), the same
+as dtm_rnet's VREF divider on the VSS side, so VREF = VDD/2 by matching, with 1.7 uA at tt.} 20 1135 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}
 C {ipin.sym} -200 -760 0 0 {name=P3 lab=IREF}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 20 630 0 0 {name=l502 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l503 lab=NBD}
 C {lab_pin.sym} 20 600 0 0 {name=l504 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RREF0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1170 0 0 {name=l1001 lab=VDD}
+C {lab_pin.sym} 0 1170 0 0 {name=l1001 lab=RSH}
 C {lab_pin.sym} 0 1230 0 0 {name=l1002 lab=RS1}
 C {lab_pin.sym} -20 1200 0 0 {name=l1003 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RREF1 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
@@ -209,3 +209,11 @@ C {lab_pin.sym} 400 1030 0 0 {name=l107 lab=VSS}
 C {capa.sym} 600 1000 0 0 {name=CwVREF value=10f}
 C {lab_pin.sym} 600 970 0 0 {name=l108 lab=VREF}
 C {lab_pin.sym} 600 1030 0 0 {name=l109 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -300 1200 0 0 {name=RREFHa W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 1170 0 0 {name=lRREFHat lab=VDD}
+C {lab_pin.sym} -300 1230 0 0 {name=lRREFHab lab=RSH}
+C {lab_pin.sym} -320 1200 0 0 {name=lRREFHav lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -240 1200 0 0 {name=RREFHb W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -240 1170 0 0 {name=lRREFHbt lab=VDD}
+C {lab_pin.sym} -240 1230 0 0 {name=lRREFHbb lab=RSH}
+C {lab_pin.sym} -260 1200 0 0 {name=lRREFHbv lab=VSS}

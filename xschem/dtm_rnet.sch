@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {dtm_rnet: matched gain dividers} -200 -1000 0 0 0.4 0.4 {}
-T {VOUT divider: RT20 and RT0-RT19 above the tap and RB0 and RB1 below give TAP = VOUT/11.5 (G = 23/2).
+T {VOUT divider: RTHa||RTHb, RT20 and RT0-RT19 above the tap and RB0 and RB1 below give TAP = VOUT/11.75 (G = 23.5/2).
 Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt and 19.2 to 24.9 kohm over the res corners, with its body capacitance to VSS.
-With the pairs' gm ratio of 0.96 and 35 dB of loop gain the amplifier's gain is about 10.9, and the core's 0.926 per volt squared at full scale
-gives K near 10 /V at tt. The tap sees 41 kohm, or 45 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
-T {VREF divider, twin of the VOUT divider: RQ20 and RQ0-RQ19 above VREFD, RC0 and RC1 below. With the 23 units of dtm_bias above VREF
-the string sets VREF = VDD/2 by matching. Each divider is 510 kohm and carries 1.8 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
+The parallel pair RTHa, RTHb is the half unit that re-centred G on the extracted core (K 9.79 /V at tt with 23/2, 10.00 /V with 23.5/2).
+The tap sees 41 kohm, or 45 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
+T {VREF divider, twin of the VOUT divider: RQHa||RQHb, RQ20 and RQ0-RQ19 above VREFD, RC0 and RC1 below. With the 23.5 units of dtm_bias
+above VREF the string sets VREF = VDD/2 by matching. Each divider is 520 kohm and carries 1.7 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
 T {CLEAD, 100 fF (7 x 7 um) across the top of the VOUT divider: its zero cancels the pole of TAP's 41 kohm with pair 2's
 0.8 pF of gate, so pair 2 can match pair 1 in area. The bottom plate is on VOUT, the low-impedance side.
 The VREF divider needs none because VREFD is static.} 1020 515 0 0 0.15 0.15 {}
@@ -203,13 +203,29 @@ C {capa.sym} 525 900 0 0 {name=CwVREFD value=10f}
 C {lab_pin.sym} 525 870 0 0 {name=l135 lab=VREFD}
 C {lab_pin.sym} 525 930 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=RT20 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 0 {name=l901 lab=VOUT}
+C {lab_pin.sym} 0 -230 0 0 {name=l901 lab=TH}
 C {lab_pin.sym} 0 -170 0 0 {name=l902 lab=T0}
 C {lab_pin.sym} -20 -200 0 0 {name=l903 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RQ20 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 220 0 0 {name=l904 lab=VREF}
+C {lab_pin.sym} 0 220 0 0 {name=l904 lab=QH}
 C {lab_pin.sym} 0 280 0 0 {name=l905 lab=Q0}
 C {lab_pin.sym} -20 250 0 0 {name=l906 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CLEAD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l950 lab=TAP}
 C {lab_pin.sym} 1000 630 0 0 {name=l951 lab=VOUT}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=RTHa W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -430 0 0 {name=lRTHat lab=VOUT}
+C {lab_pin.sym} 0 -370 0 0 {name=lRTHab lab=TH}
+C {lab_pin.sym} -20 -400 0 0 {name=lRTHav lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 -400 0 0 {name=RTHb W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 -430 0 0 {name=lRTHbt lab=VOUT}
+C {lab_pin.sym} 60 -370 0 0 {name=lRTHbb lab=TH}
+C {lab_pin.sym} 40 -400 0 0 {name=lRTHbv lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RQHa W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 70 0 0 {name=lRQHat lab=VREF}
+C {lab_pin.sym} 0 130 0 0 {name=lRQHab lab=QH}
+C {lab_pin.sym} -20 100 0 0 {name=lRQHav lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 60 100 0 0 {name=RQHb W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 70 0 0 {name=lRQHbt lab=VREF}
+C {lab_pin.sym} 60 130 0 0 {name=lRQHbb lab=QH}
+C {lab_pin.sym} 40 100 0 0 {name=lRQHbv lab=VSS}
