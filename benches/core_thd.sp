@@ -1,10 +1,4 @@
-* core_thd: distortion of the drawn core's differential output, 100 mV-peak 10 kHz sine on V1, V2 = 200 mV
-*
-* dtm_core (extracted) with its real neighbours: dtm_bias from IREF, the trim DAC at its reset
-* code, and OUTX/OUTY loaded by the closed amplifier (dtm_ota, dtm_rnet, 2 pF on VOUT).
-* Supply ramp to 10 us with RSTG high, RSTG released at 24 us, V2 steps to +200 mV at 30 us,
-* the sine on V1 starts at 35 us. OUTX - OUTY is written to thd.txt (time, vo) from 35 us;
-* meas/thd.tcl takes the DFT over the whole period from 45 us and prints thd_pct.
+* core_thd: distortion of the drawn core alone
 
 .param vcm = 0.9
 .include $ROOT/build/xschem/dtm_bias.spice
@@ -48,7 +42,7 @@ set num_threads=1
 save vdd rstg outx outy vout vref
 tran 5n 145u 0 20n
 
-* Check the reset was released and the core sits in its working range before the sine
+* check the reset was released and the core sits in its working range before the sine
 let vdd_end = vdd[length(vdd)-1]
 meas tran rstg_max max v(rstg) from=25u to=145u
 meas tran outx_dc avg v(outx) from=32u to=35u
@@ -77,7 +71,7 @@ if outy_dc gt vhigh
 end
 print outx_dc outy_dc
 
-* Write the differential output for the DFT
+* write OUTX - OUTY from 35 us; meas/thd.tcl takes whole periods from 45 us
 linearize outx outy
 let vo = v(outx) - v(outy)
 set wr_vecnames
