@@ -18,7 +18,7 @@ all: netlist cosim
 
 # check the tools and the kit
 check-tools:
-	@for t in xschem ngspice iverilog tclsh signoff; do \
+	@for t in xschem ngspice iverilog tclsh magic signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing kit: PDK_ROOT/PDK = $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so -o -f /usr/lib/ngspice/ivlng.so || \
