@@ -571,6 +571,32 @@ proc meas::k4 {opp opm omp omm a b} {
 }
 
 # ---------------------------------------------------------------------------------------
+# Spread over mismatch samples
+# ---------------------------------------------------------------------------------------
+
+# Count, mean, sample standard deviation (n - 1), least, greatest and worst (the value of
+# largest magnitude, with its sign; the first on a tie) of a list of figures. Each must be a
+# finite number and there must be at least two.
+proc meas::spread {values what} {
+    set n [llength $values]
+    if {$n < 2} {
+        fail ROWS "$what: $n value(s), at least 2 needed"
+    }
+    set xs [lmap v $values {number $v $what}]
+    set sum 0.0
+    foreach x $xs { set sum [expr {$sum + $x}] }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    set worst [lindex $xs 0]
+    foreach x $xs {
+        if {abs($x) > abs($worst)} { set worst $x }
+    }
+    dict create n $n mean $mean sigma [expr {sqrt($ss / ($n - 1))}] \
+        min [tcl::mathfunc::min {*}$xs] max [tcl::mathfunc::max {*}$xs] worst $worst
+}
+
+# ---------------------------------------------------------------------------------------
 # Command-line front end
 # ---------------------------------------------------------------------------------------
 
