@@ -14,7 +14,7 @@ RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
-        crossings mismatch mismatch-startup mismatch-hold common-mode
+        crossings headroom mismatch mismatch-startup mismatch-hold common-mode
 all: netlist cosim
 
 # check the tools and the kit
@@ -69,7 +69,7 @@ check-demo-tools:
 
 # run the whole circuit at typical: K, the offsets before and after trim, DONE's cycle and
 # build/demo/startup.png
-demo: netlist cosim check-demo-tools
+demo: netlist cosim layout check-demo-tools
 	signoff sim -j 1 signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
 	signoff sim -j 1 signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
@@ -98,7 +98,7 @@ CROSS_CORNERS := ss_1v62_85c ff_1v62_85c ff_1v98_0c ss_1v62_0c_rclow ff_1v98_85c
 CROSS_BENCHES := startup multiply linearity stability dacstep
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
-crossings: netlist cosim
+crossings: netlist cosim layout
 	signoff validate $(CROSS_CONFIG)
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -k -j$(PARALLEL) $(CROSS_RUNS)
@@ -113,6 +113,15 @@ build/crossings/%.txt:
 	  --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	  echo "signoff sim exit status $$?" >> $@.part; mv $@.part $@
 
+# run the headroom probe on the schematic, where the devices keep their names
+HEADROOM_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c,ss_1v62_0c_rclow,ss_1v62_85c
+
+headroom: netlist cosim layout
+	signoff validate char/headroom.toml
+	@mkdir -p build/headroom
+	set -o pipefail; signoff sim char/headroom.toml headroom --schematic --samples 0 \
+	  --corner $(HEADROOM_CORNERS) -j $(PARALLEL) --out build/headroom/run 2>&1 | tee build/headroom/headroom.txt
+
 SAMPLES       ?= 100
 MAIN_CONFIG   := signoff/multiplier.toml
 CM_CONFIG     := char/commonmode.toml
@@ -124,29 +133,30 @@ CM_CALIBRATIONS := 0.3,0.5,0.7,0.9,1.1,1.3,1.5
 mismatch: mismatch-startup mismatch-hold
 	tclsh char/mismatch.tcl build/mismatch doc/mismatch.md
 
-mismatch-startup: netlist cosim
+mismatch-startup: netlist cosim layout
 	@mkdir -p build/mismatch
 	set -o pipefail; signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
 	  -j $(PARALLEL) --out build/mismatch/startup 2>&1 | tee build/mismatch/startup.part; \
 	  echo "signoff sim exit status $$?" >> build/mismatch/startup.part
 	mv build/mismatch/startup.part build/mismatch/startup.txt
 
-mismatch-hold: netlist cosim
+mismatch-hold: netlist cosim layout
 	@mkdir -p build/mismatch
 	set -o pipefail; signoff sim $(MAIN_CONFIG) hold --corner ff_1v98_85c --samples $(SAMPLES) \
 	  -j $(PARALLEL) --out build/mismatch/hold 2>&1 | tee build/mismatch/hold.part; \
 	  echo "signoff sim exit status $$?" >> build/mismatch/hold.part
 	mv build/mismatch/hold.part build/mismatch/hold.txt
 
-common-mode: netlist cosim
+# run on the schematic, where the probes find the core's devices by name
+common-mode: netlist cosim layout
 	signoff validate $(CM_CONFIG)
 	@mkdir -p build/commonmode
 	set -o pipefail; for b in commonmode singleended linearity; do \
-	  signoff sim $(CM_CONFIG) $$b --corner $(CM_CORNERS) --samples 0 -j $(PARALLEL) \
+	  signoff sim $(CM_CONFIG) $$b --corner $(CM_CORNERS) --samples 0 --schematic -j $(PARALLEL) \
 	    --out build/commonmode/$$b 2>&1 | tee build/commonmode/$$b.part; \
 	  echo "signoff sim exit status $$?" >> build/commonmode/$$b.part; \
 	  mv build/commonmode/$$b.part build/commonmode/$$b.txt; done
-	set -o pipefail; signoff sim $(CM_CONFIG) recalibrated --corner $(CM_CORNERS) --samples 0 \
+	set -o pipefail; signoff sim $(CM_CONFIG) recalibrated --corner $(CM_CORNERS) --samples 0 --schematic \
 	  -j $(PARALLEL) --at vcal=$(CM_CALIBRATIONS) --out build/commonmode/recalibrated 2>&1 \
 	  | tee build/commonmode/recalibrated.part; \
 	  echo "signoff sim exit status $$?" >> build/commonmode/recalibrated.part

@@ -1,26 +1,8 @@
-* commonmode: K and offset of dewtrim_multiplier as the input common mode moves after calibration
-*
-* Supply ramp, calibration with the inputs at 0.9 V, the clock running. From 45 us the run
-* takes fifteen steps of 50 us, each at one common mode of V1 and V2: 0.9 V, then upwards
-* from 0.7 to 1.2 V (0.1 V steps, and 25 mV steps from 0.8 to 1.0 V where K leaves its band),
-* and 0.9 V again to show that the excursions left the stored gate charge as it was. The
-* common mode moves in 0.5 us at the start of a step, V1 = V2 = 0 until 10 us into the step,
-* then the four full-scale points (+A,+B), (+A,-B), (-A,+B), (-A,-B), A = B = 200 mV, 10 us
-* each. The first step is the reference: K right after DONE at the calibration common mode.
-* Prints for each step n = 1..15
-*   cm_v_n         the common mode of the step
-*   offset_mv_n    VOUT - VREF with V1 = V2 = 0, averaged over 5 to 9.8 us into the step
-*   k_per_v_n      (OUT_pp - OUT_pm - OUT_mp + OUT_mm) / (4 A B), each point averaged over
-*                  its last 3 us (less 0.2 us before the next edge)
-*   kdev_pct_n     100 (K_n / K_1 - 1)
-*   headroom_mv_n  smallest Vds - Vdsat of the core's devices at OUTX and OUTY over the four
-*                  points (as in the multiply bench)
-*   vov_mv_n       Vgs - Vth of the squarer half xma1a with V1 = V2 = 0
-* and window_low_v, window_high_v: the lowest and highest common mode of the upward sweep
-* reached from 0.9 V through steps whose K stays within 5 % of K_1.
+* commonmode: K and offset as the input common mode moves after calibration
 
 .param nclk = 1e6
 .param tcm = 45u tstep = 50u a = 0.2 b = 0.2
+* step levels: the reference at 0.9 V, the sweep from 0.7 to 1.2 V, then 0.9 V again
 .param l1 = 0.9 l2 = 0.7 l3 = 0.75 l4 = 0.8 l5 = 0.825 l6 = 0.85 l7 = 0.875 l8 = 0.9 l9 = 0.925
 + l10 = 0.95 l11 = 0.975 l12 = 1 l13 = 1.1 l14 = 1.2 l15 = 0.9
 .csparam tcm = {tcm}

@@ -1,11 +1,4 @@
-* recalibrated: K and offset of dewtrim_multiplier calibrated at another input common mode
-*
-* Supply ramp and calibration with the inputs at the common mode vcal (a parameter that the
-* run must set, e.g. signoff sim --at vcal=0.5), the clock running. The offset is VOUT - VREF
-* averaged over 40 to 44.8 us with V1 = V2 = 0; from 45 us the four full-scale points
-* (+A,+B), (+A,-B), (-A,+B), (-A,-B), A = B = 200 mV about vcal, 10 us each, each averaged over
-* its last 3 us. Prints offset_mv, k_per_v and vov_mv (Vgs - Vth of the squarer half xma1a
-* with V1 = V2 = 0).
+* recalibrated: K and offset after calibration at another input common mode
 
 .param nclk = 1e6
 .param t4 = 45u a = 0.2 b = 0.2
@@ -16,6 +9,7 @@
 .model dtm_cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dtm_cal_cosim.vvp"]
 .include $ROOT/spice/dtm_top.spice
 
+* set vcal with the run (signoff sim --at vcal=...), since the deck holds no default
 * V1 = s1p - s1n: +A, +A, -A, -A; V2 = s2p - s2n: +B, -B, +B, -B
 vs1p s1p 0 pwl(0 {vcal} {t4} {vcal} {t4+0.1u} {vcal+a/2} {t4+20u} {vcal+a/2} {t4+20.1u} {vcal-a/2})
 vs1n s1n 0 pwl(0 {vcal} {t4} {vcal} {t4+0.1u} {vcal-a/2} {t4+20u} {vcal-a/2} {t4+20.1u} {vcal+a/2})

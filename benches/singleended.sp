@@ -1,10 +1,4 @@
-* singleended: the K*V1*V2 surface with single-ended drive, whole circuit
-*
-* As the linearity bench (9 x 9 grid over +-200 mV from 45 us, after DONE, calibration at
-* 0.9 V, the clock running), but each input is driven on one side: V1N and V2N stay at the
-* common mode (0.9 V) and the signal goes to V1P and V2P whole, so each pair's common mode
-* moves by half its signal. Writes grid.txt (columns point v1 v2 vo, volts) for
-* meas/surface.tcl, which fits K*V1*V2 + c0 and prints error_pct.
+* singleended: the K*V1*V2 surface with single-ended drive
 
 .param nclk = 1e6
 .param tg = 45u tmax = 20n vcm = 0.9

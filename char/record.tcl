@@ -1,8 +1,4 @@
-# record.tcl -- reading `signoff sim` printouts and writing tables into the documents
-#
-# Sourced by the generators beside it. A printout holds, for each run, a line
-# "BENCH WHERE: name=value, name=value, ..." (WHERE is a corner, or "CORNER sample N") and,
-# for each row judged, "row NAME, STATUS on the NETLIST: VALUE UNIT (LIMIT) at WHERE".
+# Reading signoff printouts and writing tables
 
 namespace eval record {}
 

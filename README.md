@@ -6,8 +6,9 @@ power-up by a 6-bit trim and a successive-approximation search, under 150 µW. I
 4·V1·V2 = (V1+V2)² − (V1−V2)² with two square-law squarers of nfet_01v8 pairs whose gates are
 quasi-floating behind cap_mim_m3_1 attenuators, reset to a bias VG at power-up, and have no
 bleed resistor. The squarers' currents are cross-summed into diode-connected pfet_01v8 loads;
-a two-stage Miller differential-difference amplifier with a gain of 11.5 set by a
-res_high_po divider drives VOUT.
+a two-stage Miller differential-difference amplifier with a gain of 11.75 set by a
+res_high_po divider drives VOUT. The core is drawn (`layout/dtm_core.tcl`, Magic) and every
+sign-off row runs on its extracted netlist.
 
 ```
  V1P V1N V2P V2N (differential; at common mode until DONE)
@@ -17,7 +18,7 @@ res_high_po divider drives VOUT.
  │ dtm_core                ││ OUTX ─► pair 1 ┐                    VOUT (2 pF)
  │ 4 squarer nFETs behind  │├►      dtm_ota (two-stage Miller     ─────┬──────►
  │ MIM attenuators, reset  ││ OUTY ─► pair 1   differential-difference)│
- │ switches, cross-summing ││   VREFD ─► pair 2 ◄─ TAP ◄─ dtm_rnet ◄────┤ (VOUT/11.5)
+ │ switches, cross-summing ││   VREFD ─► pair 2 ◄─ TAP ◄─ dtm_rnet ◄────┤ (VOUT/11.75)
  │ mirrors, pfet_01v8      ││                                           ▼
  │ diode loads, I0 sinks   │└─ dtm_dac (6 b + ½-unit, into OUTX/OUTY)  dtm_comp (StrongARM)
  └──────▲─────────▲────────┘                                   VOUT vs VREF → Q
@@ -127,7 +128,7 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | Bench | What it runs | Figures |
 |---|---|---|
 | startup | inputs at common mode through the whole run | offset_untrimmed_mv (reset code, the microsecond before the first trial), offset_trimmed_mv (10 µs from 5 µs after DONE), done_cycles, trim_code, kick_vout_mv and kick_vref_mv (within 300 ns of the first decision), and startup.txt for the plot |
-| multiply | the four full-scale points (±200 mV on each input) from 45 µs, 10 µs each, averaged over the last 3 µs | out_pp_mv, out_pm_mv, out_mp_mv, out_mm_mv, k_per_v, headroom_mv (smallest Vds − Vdsat of the devices at OUTX and OUTY) |
+| multiply | the four full-scale points (±200 mV on each input) from 45 µs, 10 µs each, averaged over the last 3 µs | out_pp_mv, out_pm_mv, out_mp_mv, out_mm_mv, k_per_v |
 | power | inputs at common mode, clock running after DONE | total_uw and idd_ua over 45–55 µs |
 | linearity | 9 × 9 grid over ±200 mV from 45 µs, 3 µs a point, averaged over the last 1 µs | error_pct, k_fit_per_v, offset_fit_mv (meas/surface.tcl) |
 | thd | V2 = 200 mV from 45 µs, a 100 mV-peak 10 kHz sine on V1 from 50 µs | thd_pct, fund_mv (meas/thd.tcl, whole periods from 60 µs) |
@@ -138,6 +139,18 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | holdsine | V1 = V2 = 200 mV-peak 10 kHz sines in phase, clock stopped after DONE, gmin = 1e-15 S | mean_start_mv, mean_end_mv, drift_mv |
 | dacstep | the analog chain without the FSM, core in reset, codes 0 to 63 for 2 µs each, HALF low | lsb_mv, span_lo_mv, span_hi_mv (reach either side of code 32), dnl_max_lsb |
 | holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
+| core_thd | dtm_core alone with dtm_bias, inputs through 1 kΩ, reset after a supply ramp, OUTX and OUTY loaded by the amplifier's input pair; 100 mV-peak 10 kHz sine on V1, V2 = 200 mV | thd_pct (configuration signoff/dtm_core.toml, on the extracted core) |
+
+Characterisation outside CI uses the configurations in `char/`, each driven by one make target
+that writes its table into a document of `doc/`:
+
+| Target | Benches | Record |
+|---|---|---|
+| `make crossings` | startup, multiply, linearity, stability, dacstep at the five crossings of process, supply, temperature and passives | doc/crossings.md |
+| `make mismatch` | startup at tt_1v80_27c and hold at ff_1v98_85c over 100 fixed-seed samples | doc/mismatch.md |
+| `make common-mode` | commonmode (K and offset as the common mode moves after calibration), recalibrated (calibration at 0.3 to 1.5 V), singleended and linearity, at three corners, on the schematic | doc/common-mode.md |
+| `make headroom` | headroom (smallest Vds − Vdsat of the core's devices at OUTX and OUTY over the four full-scale points), on the schematic because the probes name devices | build/headroom/headroom.txt |
+| `make layout-png` | draws the core and writes its picture | doc/dtm_core_layout.png |
 
 ## Measurement commands
 
@@ -163,6 +176,7 @@ that never falls 3 dB gives the highest frequency as a lower bound.
 ## Layout of the repository
 
     xschem/     leaf schematics and symbols: dtm_core dtm_bias dtm_ota dtm_rnet dtm_dac dtm_comp
+    layout/     dtm_core.tcl (Magic) and the picture's generator
     spice/      dtm_top.spice (hand-written top level)
     rtl/        dtm_cal.sv (calibration FSM) and its d_cosim wrapper
     tb/         the FSM's self-checking bench (not yet a sign-off bench: see signoff/pending)
@@ -171,4 +185,6 @@ that never falls 3 dB gives the highest frequency as a lower bound.
     tests/      tcltest suite of meas/ and the project's own test waveforms (tests/cases/)
     signoff/    the sign-off configurations, the locked limits' copies, the pending list and the
                 README's results-table generator
-    doc/        design failures (failures.md) and the review table (design_review.rst)
+    char/       characterisation outside CI: configurations and table generators
+    doc/        design failures (failures.md), the review table (design_review.rst), the layout
+                note and the characterisation records

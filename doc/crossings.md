@@ -4,7 +4,7 @@ The three corners of the sign-off run pair slow transistors with low supply, col
 resistor and capacitor values, and fast transistors with high supply, heat and low passive
 values. The crossings below are the other combinations that the specification's ranges allow
 (1.62 to 1.98 V, 0 to 85 °C, the kit's process and passive corners). Each block's shortest
-bench runs once at each crossing, on the schematic. They are not part of CI.
+bench runs once at each crossing, with dtm_core extracted and the other blocks on their schematics. They are not part of CI.
 
 | Crossing | Process | Supply | Temperature | res, cap | Case |
 |---|---|---|---|---|---|

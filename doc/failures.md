@@ -144,3 +144,18 @@ ran side by side over the full width, 0.5 µm apart, so the inner two saw two ne
 the outer two saw one. Fix: a VSS shield on both sides of every track, which brings the four
 gates to 148.2 to 148.7 fF with under 2 fF between any two (`signoff extract
 signoff/dtm_core.toml`, 2026-12-25).
+
+## Whole circuit on the extracted core: K low at typical
+With dtm_core's extraction in the circuit, K at tt_1v80_27c fell from 10.18 /V (schematic with
+the unit capacitors) to 9.79 /V (`signoff sim signoff/multiplier.toml multiply --corner
+tt_1v80_27c`, extracted core, G = 11.5). Cause: the extracted gates carry about 148 fF of
+wiring and plate-edge capacitance each that the schematic does not hold, so the attenuation k
+drops. Fix: the amplifier's gain was re-centred from 11.5 to 11.75 by a half unit (two
+res_high_po in parallel) in the output divider of dtm_rnet, with the same half unit in the VREF
+string of dtm_bias so that VREF stays VDD/2. The same run then gave 10.00 /V.
+
+## Headroom probe lost on the extracted core
+The multiply bench read Vds and Vdsat of the core's output devices by name
+(`@m.xdut.xcore.xma1a...`). With the extracted core in the circuit that run failed, because the
+extraction numbers its devices afresh. Fix: the probe moved to its own deck (`headroom`, run by
+`make headroom` with `--schematic`), and multiply measures only the four points.

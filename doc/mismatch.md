@@ -2,7 +2,7 @@
 
 The sign-off run holds the trimmed offset and the hold drift over ten fixed-seed samples. This
 record takes the same benches over 100 samples of the same fixed draw (`signoff sim` without
-`--seed`), on the schematic. The startup bench runs at tt_1v80_27c and gives the offset after
+`--seed`), with dtm_core extracted and the other blocks on their schematics. The startup bench runs at tt_1v80_27c and gives the offset after
 and before trim and the clock cycle at which DONE rises. The hold bench runs at ff_1v98_85c,
 where leakage is largest, and gives the offset drift over 1 ms with the clock stopped, in its
 nominal case and with one gate leaking twice as much as the others. Sample N of either bench
