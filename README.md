@@ -101,7 +101,7 @@ signed off while a row stands there.
 | Port | Dir | Meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.62–1.98 V; VSS is the substrate |
-| V1P, V1N, V2P, V2N | in | V1 = V1P−V1N, V2 = V2P−V2N, ±200 mV full scale, common mode 0.5–1.3 V; hold them at common mode from RST_N low until DONE (a DC input during reset is stored and nulled) |
+| V1P, V1N, V2P, V2N | in | V1 = V1P−V1N, V2 = V2P−V2N, ±200 mV full scale, driven balanced about a common mode of 0.3–1.5 V; hold them at common mode from RST_N low until DONE (a DC input during reset is stored and nulled), and recalibrate when the common mode moves (below) |
 | VOUT | out | drives 2 pF; the product is VOUT − VREF |
 | VREF | out | VDD/2 from the bias string, 2 pF on chip |
 | IREF | in | 1 µA into the IP |
@@ -109,6 +109,14 @@ signed off while a row stands there.
 | RST_N | in | low during the supply ramp; each release recalibrates (DONE 28 cycles after the release); release it again at least every 1 ms at 85 °C (below) |
 | DONE | out | high once the trim is set |
 | RSTG, TRIM5–TRIM0, CMPEN, Q, CLKC | out | observation only: the buffered FSM outputs, the comparator's decision and its gated clock |
+
+The attenuators store the input common mode with the offset, so you can calibrate anywhere
+from 0.3 to 1.5 V and get the same K and offset as at 0.9 V. After DONE the common mode must
+stay within about ±25 mV of its value at calibration: K leaves ±5 % at 0.875 and 0.925 V at
+tt_1v80_27c and already at 0.925 V at ss_1v62_0c (`make common-mode` of 2026-12-25, schematic).
+**Recalibrate (pulse RST_N) whenever the common mode moves.** Drive each input balanced, each
+pin moving by half the signal: the linearity figure assumes that drive, and single-ended drive
+gives a linearity error of 12–29 %.
 
 The squarer gates have no DC path once calibrated: junction leakage moves them. **Recalibrate
 (pulse RST_N) at least every 1 ms at 85 °C**: the hold bench's stress case (one gate leaking
