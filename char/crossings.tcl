@@ -6,7 +6,7 @@ set corners {ss_1v62_85c ff_1v62_85c ff_1v98_0c ss_1v62_0c_rclow ff_1v98_85c_rch
 
 # bench, blocks it holds, then figure, row (empty: none), unit
 set plan {
-    multiply  {dtm_core}                   {{k_per_v k_corners 1/V} {headroom_mv {} mV}}
+    multiply  {dtm_core}                   {{k_per_v k_corners 1/V}}
     linearity {dtm_core}                   {{error_pct linearity_error %} {k_fit_per_v {} 1/V}}
     stability {dtm_ota, dtm_rnet}          {{pm_deg amp_phase_margin deg} {ugf_mhz {} MHz}}
     dacstep   {dtm_dac}                    {{span_lo_mv trim_span_low mV} {span_hi_mv trim_span_high mV}

@@ -7,14 +7,19 @@ E {}
 T {dtm_bias: bias and VREF} -200 -1000 0 0 0.4 0.4 {}
 T {Reference diodes, all 2/2 at 1 uA: MN0 sinks IREF at a Vov of 0.1 V and MN1 copies it into the PB diode MP0, and MP1 copies PB
 into the NBA diode MN2. Every branch is fed from IREF, so the block needs no start-up circuit.} 40 -65 0 0 0.15 0.15 {}
-T {VG = Vgs(MT) + 2 uA RVG. MP2a and MP2b (1 uA each) drive RVG (100 kohm, 0.2 V) and MT (40/4), which runs near weak inversion,
-so its Vgs stays near Vth and falls with temperature. Vov0 = VG - Vth then falls with temperature, which makes up for the fall
-of sqrt(mu_n/mu_p) in K.} 40 115 0 0 0.15 0.15 {}
+T {VG = Vgs(MT1||MT2) + I(RVG) RVG. MP2a and MP2b (1 uA each) feed VG, MP2c adds 1 uA at T, and MNS takes back Ic from VG.
+MT1 and MT2 are squarer halves (2.4/4, MR's width, so the narrow-width shift of Vth cancels), about 1.1 uA each at a Vov of 0.12 V.
+RVG (0.35/61.5, 61 kohm) carries 2 uA - Ic, 72 mV at tt. A low res_high_po corner lowers the drop and raises 3 uA - Ic in MT1||MT2
+together, so Vov0 no longer follows the resistor corner.} 40 115 0 0 0.15 0.15 {}
+T {Correction Ic = 0.8 (2 uA - Vgs(MY)/RY): MPYa and MPYb (1 uA each) feed Y, RY (0.35/520, 520 kohm) takes Vgs(MY)/RY, about 1 uA,
+and the MY diodes (5 of 8/4) the rest. MNS (4 of 8/4) copies 4/5 of the MY current out of VG. The drop on RVG is then 0.4 uA RVG
+plus 0.8 Vgs(MY) RVG/RY: the second part is a resistor ratio, and Vgs(MY) falls with temperature, so Vov0 falls too and makes up
+for the fall of sqrt(mu_n/mu_p) in K.} 40 -380 0 0 0.15 0.15 {}
 T {Replica: MR is a squarer half (2.4/4) at Vov0, 2.5 uA. MRP and MRP2 copy its current 1:1 into MNB, one I0 sink unit (18/8),
-which gives NB. MRP3 (0.42/2.1) copies about 1/8 of it, 0.3 uA with the narrow-width shift measured, into the NBD diode.
+which gives NB. MRP3 (0.42/2.1) copies about 1/7 of it, 0.36 uA at tt with the narrow-width shift measured, into the NBD diode.
 I0 and the DAC's LSB thus follow beta_n Vov0^2.} 40 315 0 0 0.15 0.15 {}
-T {NBD diode MND: 32 units equal to a DAC unit (2.5/10), so a DAC unit carries 10 nA.
-32 rather than 8 let 0.3 uA charge NBD and the DAC's gates within 7 us of the ramp.} 40 535 0 0 0.15 0.15 {}
+T {NBD diode MND: 27 units equal to a DAC unit (2.5/10), so a DAC unit carries 13 nA at tt. 27 rather than 32 sets the LSB at
+4.3 mV or more, so the trim spans 120 mV at ss_1v62_85c. Many units rather than 8 let NBD and the DAC's gates charge within 7 us of the ramp.} 40 535 0 0 0.15 0.15 {}
 T {CREF: 2 pF (31.6 x 31.6 um) on VREF, equal to the 2 pF on VOUT, so a comparator kick moves both inputs alike} 1020 755 0 0 0.15 0.15 {}
 T {Estimated wire loads} 20 955 0 0 0.15 0.15 {}
 T {VREF string, VDD side: RREFHa||RREFHb and RREF0-RREF22 are 23.5 units of dtm_rnet's resistor (0.69/46, 22.2 kohm), the same
@@ -63,15 +68,6 @@ C {lab_pin.sym} 320 170 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 320 230 0 0 {name=l26 lab=VG}
 C {lab_pin.sym} 280 200 0 0 {name=l27 lab=PB}
 C {lab_pin.sym} 320 200 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RVG W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 170 0 0 {name=l29 lab=VG}
-C {lab_pin.sym} 600 230 0 0 {name=l30 lab=T}
-C {lab_pin.sym} 580 200 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MT L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 170 0 0 {name=l32 lab=T}
-C {lab_pin.sym} 920 230 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 880 200 0 0 {name=l34 lab=T}
-C {lab_pin.sym} 920 200 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MR L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l36 lab=NRP}
 C {lab_pin.sym} 20 430 0 0 {name=l37 lab=VSS}
@@ -97,7 +93,7 @@ C {lab_pin.sym} 1220 370 0 0 {name=l52 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l53 lab=NBD}
 C {lab_pin.sym} 1180 400 0 0 {name=l54 lab=NRP}
 C {lab_pin.sym} 1220 400 0 0 {name=l55 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MND[31:0] L=10 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MND[26:0] L=10 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l501 lab=NBD}
 C {lab_pin.sym} 20 630 0 0 {name=l502 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l503 lab=NBD}
@@ -217,3 +213,46 @@ C {sky130_fd_pr/res_high_po.sym} -240 1200 0 0 {name=RREFHb W=0.69 L=46 model=re
 C {lab_pin.sym} -240 1170 0 0 {name=lRREFHbt lab=VDD}
 C {lab_pin.sym} -240 1230 0 0 {name=lRREFHbb lab=RSH}
 C {lab_pin.sym} -260 1200 0 0 {name=lRREFHbv lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RVG W=0.35 L=61.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 170 0 0 {name=lRVGt lab=VG}
+C {lab_pin.sym} 600 230 0 0 {name=lRVGb lab=T}
+C {lab_pin.sym} 580 200 0 0 {name=lRVGv lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MT1 L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 170 0 0 {name=lMT1t lab=T}
+C {lab_pin.sym} 920 230 0 0 {name=lMT1b lab=VSS}
+C {lab_pin.sym} 880 200 0 0 {name=lMT1g lab=T}
+C {lab_pin.sym} 920 200 0 0 {name=lMT1v lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MT2 L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=lMT2t lab=T}
+C {lab_pin.sym} 1220 230 0 0 {name=lMT2b lab=VSS}
+C {lab_pin.sym} 1180 200 0 0 {name=lMT2g lab=T}
+C {lab_pin.sym} 1220 200 0 0 {name=lMT2v lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 200 0 0 {name=MP2c L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 170 0 0 {name=lMP2ct lab=VDD}
+C {lab_pin.sym} 1520 230 0 0 {name=lMP2cb lab=T}
+C {lab_pin.sym} 1480 200 0 0 {name=lMP2cg lab=PB}
+C {lab_pin.sym} 1520 200 0 0 {name=lMP2cv lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPYa L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 0 {name=lMPYat lab=VDD}
+C {lab_pin.sym} 20 -270 0 0 {name=lMPYab lab=Y}
+C {lab_pin.sym} -20 -300 0 0 {name=lMPYag lab=PB}
+C {lab_pin.sym} 20 -300 0 0 {name=lMPYav lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPYb L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -330 0 0 {name=lMPYbt lab=VDD}
+C {lab_pin.sym} 320 -270 0 0 {name=lMPYbb lab=Y}
+C {lab_pin.sym} 280 -300 0 0 {name=lMPYbg lab=PB}
+C {lab_pin.sym} 320 -300 0 0 {name=lMPYbv lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RY W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 -330 0 0 {name=lRYt lab=Y}
+C {lab_pin.sym} 600 -270 0 0 {name=lRYb lab=VSS}
+C {lab_pin.sym} 580 -300 0 0 {name=lRYv lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MY[4:0] L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -330 0 0 {name=lMYt lab=Y}
+C {lab_pin.sym} 920 -270 0 0 {name=lMYb lab=VSS}
+C {lab_pin.sym} 880 -300 0 0 {name=lMYg lab=Y}
+C {lab_pin.sym} 920 -300 0 0 {name=lMYv lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MNS[3:0] L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 0 {name=lMNSt lab=VG}
+C {lab_pin.sym} 1220 -270 0 0 {name=lMNSb lab=VSS}
+C {lab_pin.sym} 1180 -300 0 0 {name=lMNSg lab=Y}
+C {lab_pin.sym} 1220 -300 0 0 {name=lMNSv lab=VSS}

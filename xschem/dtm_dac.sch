@@ -6,7 +6,7 @@ S {}
 E {}
 T {dtm_dac: 6-bit trim DAC} -200 -1000 0 0 0.4 0.4 {}
 T {Units MU5-MU0 (32, 16, 8, 4, 2 and 1 of them, each its own instance for its own mismatch draw) are 2.5/10, 25 um2 for 3-sigma DNL <= 0.5 LSB,
-and carry 10 nA each in weak inversion from NBD. Bit i sinks its units from OUTX when Ti is high and from OUTY when low, so code*Iu leaves OUTX,
+and carry 13 nA each at tt in weak inversion from NBD. Bit i sinks its units from OUTX when Ti is high and from OUTY when low, so code*Iu leaves OUTX,
 (63 - code)*Iu leaves OUTY, and a higher code raises VOUT.} 40 -325 0 0 0.15 0.15 {}
 T {Steering switches MSX and MSY of every bit: 0.42/0.5, long for low leakage, with Vds near 0 when off} 40 -205 0 0 0.15 0.15 {}
 T {Inverters MIP and MIN, one pair a bit and one for HALF: minimum size} 40 -165 0 0 0.15 0.15 {}

@@ -159,3 +159,40 @@ The multiply bench read Vds and Vdsat of the core's output devices by name
 (`@m.xdut.xcore.xma1a...`). With the extracted core in the circuit that run failed, because the
 extraction numbers its devices afresh. Fix: the probe moved to its own deck (`headroom`, run by
 `make headroom` with `--schematic`), and multiply measures only the four points.
+
+## K and trim span at the crossings: attempts
+Two figures missed at the crossings with the extracted core: K was 14.18 /V at
+ss_1v62_0c_rclow and 7.21 /V at ff_1v98_85c_rchigh (row k_corners, 7.1 to 14.1 /V), and the
+trim reached only −114.4/+110.8 mV at ss_1v62_85c (rows trim_span_low and trim_span_high).
+Cause: Vov0 held the full 2 µA drop across RVG (0.2 V of about 0.19 V of overdrive, over a
+diode near weak inversion), so the res_high_po corner moved Vov0 directly and K with it. The
+replica's current changed by a factor 1.8 between res_low and res_high at the same process,
+supply and temperature (operating point of dtm_bias alone, IREF = 1 µA).
+
+**Attempt 1: met.** The diode MT (40/4) became two squarer halves MT1 and MT2 (2.4/4) fed
+3 µA, with RVG cut to 61 kΩ, and a correction branch takes Ic = 0.8 (2 µA − Vgs(MY)/RY) out of
+VG (MPYa and MPYb into RY of 520 kΩ in parallel with five MY diodes, copied by four MNS). A low
+resistor corner now lowers the drop on RVG and raises the current in MT1||MT2 together, and
+the rest of the drop is a resistor ratio times a Vgs that falls with temperature. In the same
+operating point the replica's current moved by 0.2 % between res_low and res_high at ss, 1.62 V,
+0 °C. The lower replica current at ss_1v62_85c would have shortened the trim further, so the
+NBD diode went from 32 to 27 DAC units (LSB × 32/27). Runs, extracted core, each `signoff sim
+CONFIG BENCH --corner C --samples 0 -j 1 --out build/bias/a1_BENCH_C` with signoff/multiplier.toml
+at the sign-off corners and char/crossings.toml at the crossings:
+
+| Corner | K (/V) | Trim span (mV) | LSB (mV) |
+|---|---|---|---|
+| tt_1v80_27c | 9.931 | −157.4/+152.6 | 4.92 |
+| ss_1v62_0c | 10.025 | −150.3/+145.7 | 4.70 |
+| ff_1v98_85c | 9.827 | −166.6/+161.3 | 5.21 |
+| ss_1v62_85c | 9.999 | −137.8/+133.5 | 4.31 |
+| ff_1v62_85c | 10.326 | −166.9/+161.8 | 5.22 |
+| ff_1v98_0c | 9.894 | −167.0/+161.9 | 5.22 |
+| ss_1v62_0c_rclow | 9.677 | −150.0/+145.5 | 4.69 |
+| ff_1v98_85c_rchigh | 10.111 | −168.0/+162.4 | 5.24 |
+
+At the three sign-off corners every row of startup, linearity, power, ktemp and hold stayed
+met: the largest linearity error is 0.62 % at ff_1v98_85c (0.64 % before the change, same
+bench and corner), K over temperature moves by −0.11 dB at most, the hold drift is −2.87 mV at
+ff_1v98_85c, and the supply power at tt_1v80_27c is 111.4 µW against 105.9 µW in the last CI
+run, for the 3 µA of the new branches.
