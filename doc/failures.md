@@ -210,3 +210,22 @@ met: the largest linearity error is 0.62 % at ff_1v98_85c (0.64 % before the cha
 bench and corner), K over temperature moves by −0.11 dB at most, the hold drift is −2.87 mV at
 ff_1v98_85c, and the supply power at tt_1v80_27c is 111.4 µW against 105.9 µW in the last CI
 run, for the 3 µA of the new branches.
+
+## K spread over mismatch
+The 100-sample hold run at ff_1v98_85c showed K after the hold from 8.25 to 14.31 /V, sigma
+1.21 /V (`make mismatch` of 2026-12-25, before the bias change above, extracted core), and
+multiply over 10 samples at tt_1v80_27c gave 9.48 to 12.95 /V, sigma 0.96 /V (9.6 %). No row
+holds K over samples, so CI did not show it. Cause: K goes as 1/Vov0, and Vov0 came mostly from
+the 2 µA drop on RVG, set by the 2/2 current sources of dtm_bias, whose currents match only to
+several per cent. The bias change of the crossings (most of the drop now from MT1 and MT2)
+brought the sigma to 0.54 /V (5.5 %, `signoff sim signoff/multiplier.toml multiply --corner
+tt_1v80_27c --samples 10`, extracted core). A further step was tried and taken back: the
+reference diodes and the 1 µA sources (MN0, MN1, MN2, MP0, MP1, MP2a–c, MPYa–b) went from 2/2 to
+4/4 at the same W/L, which gave 9.59 to 10.75 /V, sigma 0.37 /V (3.7 %) in the same run. But PB
+and NBA also bias dtm_ota, whose tail and output devices are 2 µm fingers at L = 2 µm, and the
+longer diodes moved their currents: at the crossings the amplifier's unity-gain frequency rose
+by about 30 % and the offset before trim at ff_1v62_85c went from −0.1 to −20.9 mV (`make
+crossings`, extracted core). The amplifier's currents must stay exact copies of IREF, so the
+sizes are back at 2/2. A separate 4/4 diode for the bias's own sources would keep both, at
+another branch of 1 µA; it is not built. K over mismatch stands at a sigma of 5.5 % at
+tt_1v80_27c, and the 100-sample record gives its spread at ff_1v98_85c.
