@@ -44,11 +44,12 @@ CORNER``.
        0.23-0.27 V, which compressed the corners of the grid.
      - High
      - pfet loads and mirrors at Vov_p of about 0.17 V, sinks at Vov of about 0.09 V.
-     - multiply prints headroom_mv, the smallest Vds - Vdsat of the squarer halves, loads and
-       mirror outputs at OUTX and OUTY over the four points, at every corner. linearity at
-       every corner.
-     - 106 mV at ss_1v62_0c against a rule of 70 mV, 343 mV at tt. Linearity error 0.33 % at
-       worst (ff_1v98_85c).
+     - ``make headroom`` prints headroom_mv, the smallest Vds - Vdsat of the squarer halves,
+       loads and mirror outputs at OUTX and OUTY over the four points, on the schematic (the
+       probes name devices), at the three corners and two crossings. linearity at every
+       corner and crossing.
+     - 120 mV at ss_1v62_0c and 121 mV at ss_1v62_0c_rclow against a rule of 70 mV
+       (``make headroom`` of 2026-12-25, schematic). Linearity error LIN_WORST.
    * - R3
      - C1 = C2 = k CT with k = 0.5 leaves nothing for CB, the MOS gate and the switch. A real
        k is 0.45 at most, and K fell to 7-9 /V.
@@ -118,9 +119,11 @@ CORNER``.
        -1.1 to -1.9 dB against 1 dB.
      - High
      - One model bin (L = 4 um) for squarers, loads and mirrors, no resistive load on the
-       core, and a falling Vov0 from the bias's res_high_po drop over a near-threshold diode.
+       core, and a Vov0 that falls with temperature: two squarer-half diodes in dtm_bias carry
+       VG, and the drop on RVG above them is a resistor ratio times a Vgs, so it neither
+       follows the resistor corner nor stays fixed over temperature.
      - ktemp at the three corners, whole circuit at 0, 27 and 85 C (row k_temperature).
-     - -0.08 to +0.19 dB (limit 1 dB).
+     - KTEMP (limit 1 dB).
    * - R10
      - Diode loads that carry four times the peak signal current swing at most Vov_p/4
        differentially, so an amplifier gain of 2 gives K of about 2 /V.
@@ -175,7 +178,9 @@ CORNER``.
        extraction.
      - LVS in dtm_core's analog configuration, k_typical on the extracted core, bandwidth at
        ss, 85 C.
-     - Done in the schematic. Layout and LVS in progress.
+     - LVS matches (``signoff run signoff/dtm_core.toml``). The extraction lowered K at tt from
+       the schematic's value to 9.79 /V with G = 11.5; G went to 11.75 and K at tt is K_TT on
+       the extracted core. Bandwidth BW_SS.
    * - D2
      - The FSM's bench runs five clock edges with RST_N unknown before asserting it. The
        synchroniser fills with ones, the unknown state reaches the default branch, and that

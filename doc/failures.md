@@ -161,11 +161,11 @@ extraction numbers its devices afresh. Fix: the probe moved to its own deck (`he
 `make headroom` with `--schematic`), and multiply measures only the four points.
 
 ## Narrow common-mode window after calibration
-Moving the input common mode after DONE changes K by more than 5 % beyond about ±25 mV: at
-tt_1v80_27c K stays within 5 % of its 0.9 V value only from 0.875 to 0.925 V, and at ss_1v62_0c
-it leaves the band already at 0.925 V (−6.1 %); at 0.7 V K falls by 44–61 % and at 1.2 V
+Moving the input common mode after DONE changes K by more than 5 % beyond about ±25 mV: K
+stays within 5 % of its 0.9 V value from 0.875 to 0.925 V at tt_1v80_27c and only from 0.875 to
+0.900 V at ss_1v62_0c (−5.5 % at 0.925 V); at 0.7 V K falls by about 52 % and at 1.2 V
 ss_1v62_0c loses the product (`make common-mode` of 2026-12-25, schematic). With single-ended
-drive the linearity error is 12–29 % against 3 %. Cause: the gates follow the input plates, and
+drive the linearity error is 14–25 % against 3 %. Cause: the gates follow the input plates, and
 a common move ΔV of a pair moves both its gates by 2k·ΔV, about 0.89·ΔV, so the squarers'
 overdrive leaves the Vov0 that the loads' current I0 was set for (193 mV at 0.9 V, 13 mV at
 0.7 V at tt). The offset barely moves because the cross-summing cancels the common part.
