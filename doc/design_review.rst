@@ -11,11 +11,10 @@ Severity is high where the design as it stood misses a limit of the specificatio
 corner, medium where a bench or row could pass a faulty design, and low where a reported
 figure without a limit describes the wrong thing.
 
-Figures are from the CI run of 2026-12-24 (clean clone, ``make test``, ``signoff run
-signoff/multiplier.toml``) on the schematic leaves, because no block was drawn then. That run
-predates the change of the core's input plates to four 11 x 11 um units (D1). You can rerun any
-test named here at one corner with ``signoff sim signoff/multiplier.toml BENCH --corner
-CORNER``.
+Figures are from the CI run of 2026-12-25 (clean clone, empty HOME, ``.ci/run``, ``signoff
+run signoff/multiplier.toml``), with dtm_core extracted from its layout and the other blocks on
+their schematics, unless a row names another run. You can rerun any test named here at one
+corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +34,8 @@ CORNER``.
        (dtm_core). The FSM clears a bit when Q = 1 (VOUT > VREF).
      - multiply prints the four full-scale outputs at every corner (rows k_typical,
        k_corners). startup's search runs at three corners and over ten mismatch samples.
-     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 10.11 /V at tt.
-       Trimmed offset within 3.1 mV over the samples. The FSM bench's polarity case is not
+     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.93 /V at tt.
+       Trimmed offset within 3.6 mV over the samples. The FSM bench's polarity case is not
        built yet (pending: fsm-bench).
    * - R2
      - At ss_1v62_0c the pfet_01v8 threshold is about 1.11 V. The load node sat near 0.2 V and
@@ -49,7 +48,7 @@ CORNER``.
        probes name devices), at the three corners and two crossings. linearity at every
        corner and crossing.
      - 120 mV at ss_1v62_0c and 121 mV at ss_1v62_0c_rclow against a rule of 70 mV
-       (``make headroom`` of 2026-12-25, schematic). Linearity error LIN_WORST.
+       (``make headroom`` of 2026-12-25, schematic). Linearity error 0.62 % at worst (ff_1v98_85c).
    * - R3
      - C1 = C2 = k CT with k = 0.5 leaves nothing for CB, the MOS gate and the switch. A real
        k is 0.45 at most, and K fell to 7-9 /V.
@@ -58,7 +57,7 @@ CORNER``.
        counted in CT.
      - multiply (row k_typical). The core's K from the model bench's block fit is not built
        yet.
-     - K 10.11 /V at tt (limit 9.5-10.5).
+     - K 9.93 /V at tt (limit 9.5-10.5), extracted core.
    * - R4
      - Megaohm res_high_po feedback arms at the amplifier's inputs, with the kit's end
        capacitance, put a pole at 1-2 MHz. The phase margin was 30-37 deg against 55 deg, and
@@ -68,7 +67,7 @@ CORNER``.
        is set by a divider on VOUT with a 41 kohm tap and a 100 fF lead capacitor.
      - stability (loop gain by Middlebrook's double injection, the kit's resistor model) at
        three corners (row amp_phase_margin). bandwidth at ss, 85 C.
-     - Phase margin 64-80 deg. Bandwidth 1.99 MHz (limit 1.5 MHz).
+     - Phase margin 64.8-80.7 deg. Bandwidth 1.85 MHz (limit 1.5 MHz).
    * - R5
      - VREF on a 450 kohm string tap with 0.3 pF dipped 65-150 mV at each clock edge while
        VOUT with 2 pF dipped 15-30 mV, so the search trimmed to a corrupted threshold.
@@ -77,7 +76,7 @@ CORNER``.
        of the source resistances still turned the common kick into a differential one.
      - startup at every corner prints kick_vout_mv and kick_vref_mv around the first decision
        (rows offset_trimmed, offset_trimmed_mismatch).
-     - Trimmed offset within 1.4 mV at the three corners.
+     - Trimmed offset within 2.1 mV at the three corners.
    * - R6
      - A set-compare-keep search leaves up to 1 LSB on one side. The LSB grows by 25 % at
        85 C with a fixed unit current, and the DAC's DNL had no budget. The sum reached
@@ -87,8 +86,9 @@ CORNER``.
        I0 replica (NBD). Units of 25 um2 hold the DNL.
      - dacstep at every corner and over ten samples (rows trim_dnl, trim_span_low,
        trim_span_high). startup (rows offset_trimmed, offset_trimmed_mismatch).
-     - DNL 0.23 LSB at worst over the samples. Span -124 and +121 mV at worst (ss_1v62_0c).
-       Trimmed offset within 3.1 mV.
+     - DNL 0.21 LSB at worst over the samples. Span -150 and +146 mV at worst (ss_1v62_0c),
+       -138 and +134 mV at the crossing ss_1v62_85c (``make crossings``). Trimmed offset
+       within 3.6 mV.
    * - R7
      - The kit gives all four gates equal junction leakage and draws only Vt mismatch, so the
        cross-summing cancels the droop and the hold row reads about 0 for any design.
@@ -99,7 +99,7 @@ CORNER``.
        ff_1v98_85c.
      - hold at ff_1v98_85c, nominal and ten samples (rows offset_drift,
        offset_drift_mismatch).
-     - -3.10 mV nominal, -3.13 mV in the worst sample (limit 5 mV). The nominal case alone
+     - -2.87 mV nominal, -3.02 mV in the worst sample (limit 5 mV). The nominal case alone
        reads about 0.
    * - R8
      - With the switch gates at 0 V the only restoring path conducts about 0.45 V below VG,
@@ -110,7 +110,7 @@ CORNER``.
        the IP is recalibrated at least every 1 ms at 85 C.
      - holdsine (row offset_drift_sine), holdlin (row linearity_after_hold), hold's
        k_end_nominal_per_v and k_end_stress_per_v.
-     - Mean drift 0.54 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
+     - Mean drift 0.56 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
        millisecond at ff_1v98_85c equal their values before it. The datasheet's equilibrium
        operating point and the long hold record are not built yet (pending: datasheet).
    * - R9
@@ -123,14 +123,14 @@ CORNER``.
        VG, and the drop on RVG above them is a resistor ratio times a Vgs, so it neither
        follows the resistor corner nor stays fixed over temperature.
      - ktemp at the three corners, whole circuit at 0, 27 and 85 C (row k_temperature).
-     - KTEMP (limit 1 dB).
+     - -0.11 to -0.08 dB (limit 1 dB).
    * - R10
      - Diode loads that carry four times the peak signal current swing at most Vov_p/4
        differentially, so an amplifier gain of 2 gives K of about 2 /V.
      - High
-     - Amplifier gain 11.5, set by the divider of dtm_rnet (21 + 2 units).
+     - Amplifier gain 11.75, set by the divider of dtm_rnet (23.5 units over 2).
      - multiply, linearity, bandwidth.
-     - K 10.11 /V. Linearity error 0.33 % at worst. Bandwidth 1.99 MHz.
+     - K 9.93 /V. Linearity error 0.62 % at worst. Bandwidth 1.85 MHz.
    * - R11
      - Any DC input while RSTG is high is stored on the gates and nulled as offset, so a bench
        that applies V2 before DONE measures a wrong K.
@@ -152,7 +152,7 @@ CORNER``.
        gone from dtm_core.
      - holdsine: V1 = V2 = 200 mV-peak 10 kHz sines for 1 ms after DONE, clock stopped,
        gmin = 1e-15 S, at every corner (row offset_drift_sine, limit 5 mV).
-     - 0.54 mV at worst (ff_1v98_85c).
+     - 0.56 mV at worst (ff_1v98_85c).
    * - S2
      - At ff_1v98_85c each gate leaks 0.36 pA to the substrate through its switch's junction.
        A 1 pS off channel supplies that only some 78 mV below VG, and with the channel fully
@@ -164,8 +164,8 @@ CORNER``.
        bench's stress case sets that interval against the 5 mV hold limit.
      - hold's stress case and its K after the millisecond. holdlin: the 9 x 9 grid from
        1.06 ms, clock stopped, gmin = 1e-15 S (row linearity_after_hold, limit 3 %).
-     - -3.10 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
-       the millisecond 0.33 %. The interval at lower temperature is not characterised yet.
+     - -2.87 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
+       the millisecond 0.61 %. The interval at lower temperature is not characterised yet.
    * - D1
      - The layout drew CB as one 11 x 11 um unit while the schematic has 7.6 x 7.6 um. netgen
        merges parallel MIMs and compares their area, so C1 and C2 split into units still
@@ -179,8 +179,8 @@ CORNER``.
      - LVS in dtm_core's analog configuration, k_typical on the extracted core, bandwidth at
        ss, 85 C.
      - LVS matches (``signoff run signoff/dtm_core.toml``). The extraction lowered K at tt from
-       the schematic's value to 9.79 /V with G = 11.5; G went to 11.75 and K at tt is K_TT on
-       the extracted core. Bandwidth BW_SS.
+       the schematic's value to 9.79 /V with G = 11.5; G went to 11.75 and K at tt is 9.93 /V on
+       the extracted core with the bias of the crossings. Bandwidth 1.85 MHz.
    * - D2
      - The FSM's bench runs five clock edges with RST_N unknown before asserting it. The
        synchroniser fills with ones, the unknown state reaches the default branch, and that

@@ -10,7 +10,7 @@ T {Tails MT1 and MT2, 4 uA each, are four 2/2 fingers of the PB diode because th
 One tail a pair keeps both pairs at one current density, with Vsd >= 0.5 V at ss_1v62_0c.} 40 -65 0 0 0.15 0.15 {}
 T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), run at 2 uA near weak inversion, so gm1 and gm2 agree within 4 %.
 Pair 1 senses OUTX (-) and OUTY (+) with no resistive load on the core, and pair 2 senses TAP (-) and VREFD (+).
-Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 11.5 from dtm_rnet.
+Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 11.75 from dtm_rnet.
 lvt keeps pair 1 working down to OUTX = 0.37 V at ss, and CLEAD in dtm_rnet cancels pair 2's gate capacitance on TAP.
 With the bulks at VDD the body effect holds S2 near 0.75 V while TAP sits at 80 mV.} 40 325 0 0 0.15 0.15 {}
 T {Load mirror MNA and MNB (lvt 32/4, 4 uA) holds DA at 0.46-0.56 V, so pair 2 keeps 90 mV over Vdsat at ff_1v98_85c.
