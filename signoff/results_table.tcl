@@ -17,6 +17,7 @@ foreach line [lrange $lines 2 end] {
     if {[llength $cells] != 8} { puts stderr "results_table: unparsed line: $line"; exit 1 }
     lassign $cells about limit worst unit where least greatest status
     set fig [expr {$worst eq "" ? "—" : "$worst $unit"}]
+    if {$unit ne ""} { regsub -all {(-?[0-9][0-9.eE+-]*)(,|$)} $limit "\\1 $unit\\2" limit }
     lappend rows "| $about | $limit | $fig | [expr {$where eq "" ? "—" : $where}] | $status |"
 }
 if {![llength $rows]} { puts stderr "results_table: no rows in $file"; exit 1 }
