@@ -14,7 +14,8 @@ RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
-        crossings headroom mismatch mismatch-startup mismatch-hold common-mode
+        crossings headroom mismatch mismatch-startup mismatch-hold common-mode \
+        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves
 all: netlist cosim
 
 # check the tools and the kit
@@ -162,6 +163,44 @@ common-mode: netlist cosim layout
 	  echo "signoff sim exit status $$?" >> build/commonmode/recalibrated.part
 	mv build/commonmode/recalibrated.part build/commonmode/recalibrated.txt
 	tclsh char/commonmode.tcl build/commonmode doc/common-mode.md
+
+SHEET_CONFIG  := char/datasheet.toml
+SHEET_HOLD_CORNERS := ff_1v98_85c,tt_1v80_27c
+SHEET_HOLD_TEMPS   := 27,50,85
+SHEET_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
+
+# Run one datasheet bench into build/sheet/NAME.txt, keeping the printout and the tool's exit
+# status: sheet_run NAME, BENCH, signoff sim options
+sheet_run = set -o pipefail; signoff sim $(SHEET_CONFIG) $(2) --samples 0 $(3) --out build/sheet/$(1) 2>&1 \
+	  | tee build/sheet/$(1).part; echo "signoff sim exit status $$?" >> build/sheet/$(1).part; \
+	  mv build/sheet/$(1).part build/sheet/$(1).txt
+
+# write the datasheet's figures into doc/characterisation.md and its curves into doc/
+datasheet: datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves check-demo-tools
+	tclsh char/datasheet.tcl build/sheet build/mismatch doc/characterisation.md doc
+
+datasheet-equilibrium: netlist cosim layout
+	signoff validate $(SHEET_CONFIG)
+	@mkdir -p build/sheet
+	$(call sheet_run,equilibrium,equilibrium,--corner ff_1v98_85c -j 1)
+
+datasheet-longhold: netlist cosim layout
+	signoff validate $(SHEET_CONFIG)
+	@mkdir -p build/sheet
+	$(call sheet_run,longhold,longhold,--corner $(SHEET_HOLD_CORNERS) --at temp=$(SHEET_HOLD_TEMPS) -j $(PARALLEL))
+
+datasheet-psrr: netlist cosim layout
+	signoff validate $(SHEET_CONFIG)
+	@mkdir -p build/sheet
+	$(call sheet_run,psrr,psrr,--corner $(SHEET_CORNERS) -j $(PARALLEL))
+
+# The bandwidth row runs at 85 C; the curve is taken at 27 C.
+datasheet-curves: netlist cosim layout
+	signoff validate $(SHEET_CONFIG)
+	@mkdir -p build/sheet
+	$(call sheet_run,linearity,linearity,--corner tt_1v80_27c -j 1)
+	$(call sheet_run,bandwidth,bandwidth,--corner tt_1v80_27c --at temp=27 -j 1)
+	$(call sheet_run,startup,startup,--corner tt_1v80_27c -j 1)
 
 clean:
 	rm -rf build spec

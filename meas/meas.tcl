@@ -589,6 +589,77 @@ proc meas::spread {values what} {
 }
 
 # ---------------------------------------------------------------------------------------
+# Gate droop
+# ---------------------------------------------------------------------------------------
+
+# Second derivative of y against x by central differences over +-step points, as a list of
+# {x d2y/dx2} pairs. The x points must be evenly spaced.
+proc meas::curvature {xs ys step} {
+    set n [llength $xs]
+    if {$n != [llength $ys] || $n < 2 * $step + 1 || $step < 1} {
+        fail ROWS "curvature: $n points, at least [expr {2 * $step + 1}] needed"
+    }
+    set result {}
+    for {set i $step} {$i < $n - $step} {incr i} {
+        set x0 [lindex $xs [expr {$i - $step}]]
+        set x2 [lindex $xs [expr {$i + $step}]]
+        set h [expr {($x2 - $x0) / 2.0}]
+        set y0 [lindex $ys [expr {$i - $step}]]
+        set y1 [lindex $ys $i]
+        set y2 [lindex $ys [expr {$i + $step}]]
+        lappend result [list [lindex $xs $i] [expr {($y2 - 2.0 * $y1 + $y0) / ($h * $h)}]]
+    }
+    return $result
+}
+
+# Highest x below x0 at which a curve of {x y} pairs, ascending in x, has fallen below
+# fraction times its value at x0 (interpolated).
+proc meas::fall_below {pairs x0 fraction} {
+    set y0 {}
+    set previous {}
+    foreach pair $pairs {
+        lassign $pair x y
+        if {$x >= $x0 && $previous ne {}} {
+            lassign $previous xp yp
+            set y0 [expr {$yp + ($y - $yp) * ($x0 - $xp) / ($x - $xp)}]
+            break
+        }
+        set previous $pair
+    }
+    if {$y0 eq {}} {
+        fail VALUE "fall_below: $x0 is outside the curve"
+    }
+    set limit [expr {$fraction * $y0}]
+    foreach pair [lreverse $pairs] {
+        lassign $pair x y
+        if {$x < $x0 && $y < $limit} {
+            return $x
+        }
+    }
+    fail VALUE "fall_below: the curve stays above $fraction of its value at $x0"
+}
+
+# First time from tfrom at which the lowest of the waveforms falls below level, interpolated,
+# or -1 where it never does. rows are {t y1 y2 ...}.
+proc meas::first_below {rows tfrom level} {
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $tfrom} continue
+        set low [tcl::mathfunc::min {*}[lrange $row 1 end]]
+        if {$low < $level} {
+            if {$previous eq {}} {
+                return $t
+            }
+            lassign $previous tp lowp
+            return [expr {$tp + ($t - $tp) * ($lowp - $level) / ($lowp - $low)}]
+        }
+        set previous [list $t $low]
+    }
+    return -1
+}
+
+# ---------------------------------------------------------------------------------------
 # Command-line front end
 # ---------------------------------------------------------------------------------------
 

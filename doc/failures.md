@@ -229,3 +229,18 @@ crossings`, extracted core). The amplifier's currents must stay exact copies of 
 sizes are back at 2/2. A separate 4/4 diode for the bias's own sources would keep both, at
 another branch of 1 µA; it is not built. K over mismatch stands at a sigma of 5.5 % at
 tt_1v80_27c, and the 100-sample record gives its spread at ff_1v98_85c.
+
+## longhold bench: "timestep too small" at the start of a long run
+The first `make datasheet-longhold` stopped at ff_1v98_85c at 27 °C and tt_1v80_27c at 27
+and 50 °C with "Timestep too small; time = 1.0012e-09 ... trouble with node rstg". Those runs
+had a largest step of 1.3 to 12 s (a thousandth of the run), and ngspice's smallest step grows
+with the largest, so the start-up's clock edges could not be resolved. Fix: the largest step
+is capped at 0.25 s.
+
+## equilibrium bench: figures lost between operating points
+In the first equilibrium runs the resistance at GA1 came out as an error and the switches were
+never turned on, so the offset "with the switches on" repeated the one with them off. Cause:
+each `op` in a .control block opens a new plot, a vector made in one plot is not found from the
+next, and the `save` list set for the transient also held for the later operating points, so
+VDD was not there to turn the switches on. Fix: values pass between plots in control-language
+variables (`set name = $&vector`), and the bench saves every node.
