@@ -203,8 +203,13 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        states the core's state there. The time constant is CT dV/dI from two operating points
        with a 10 fA test current, and the time from DONE to cut-off comes from a long
        transient (make target).
-     - The datasheet's equilibrium figures and the make target's record.
-     - Not built yet.
+     - The datasheet's equilibrium figures and the make target's record (``make
+       datasheet-equilibrium`` and ``make datasheet-longhold``, Characterisation for the
+       datasheet).
+     - At ff_1v98_85c the gates settle at 87 mV against VG = 0.684 V, the squarers carry
+       0.03 nA and K is 0.0009 /V, so the equilibrium offset (-5.92 mV) describes a core that
+       is off. tau = 0.24 s. The squarers leave strong inversion 0.79 s after DONE at 85 C
+       (0.25 s with one gate leaking double), extracted core.
    * - D4
      - The model's HD3 grows as the square of the amplitude. From 0.0275 % at 100 mV the 1 %
        point is near 600 mV, three times the fitted 200 mV and an output of 1.2 V peak, past

@@ -85,8 +85,10 @@ The squarer gates have no DC path once calibrated: junction leakage moves them. 
 (pulse RST_N) at least every 1 ms at 85 °C**: the hold bench's stress case (one gate leaking
 twice as much as the others, ff_1v98_85c) moves the offset by up to 3.0 mV in 1 ms (the CI run of
 2026-12-25, extracted core, worst of ten samples), and K after that millisecond equals K
-before it (9.83 /V). The interval at
-lower temperature is not characterised yet.
+before it (9.83 /V). The same case reaches
+5 mV of drift after 1.76 ms at 85 °C, 73.9 ms at 50 °C and 731 ms at 27 °C, so you can
+recalibrate less often at lower temperature (`make datasheet-longhold` of 2026-12-25,
+ff_1v98, extracted core; the datasheet has the whole table).
 
 ## Set-up and use
 
