@@ -13,7 +13,7 @@ COSIM      := build/cosim/dtm_cal_cosim.vvp
 RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
-.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
+.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png fsm flow \
         crossings headroom mismatch mismatch-startup mismatch-hold common-mode
 all: netlist cosim
 
@@ -42,6 +42,16 @@ cosim: check-tools $(COSIM)
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s dtm_cal_cosim $(RTL)
+
+# run the FSM's self-checking bench and its reset test in Icarus, judged by their rows
+fsm: check-tools
+	signoff sim signoff/multiplier.toml fsm --corner tt_1v80_27c --samples 0 -j 1 --out build/fsm
+
+# take the FSM through the stock OpenROAD flow on two cores and judge slack and route
+flow:
+	@for t in yosys openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+	@test -d "$${FLOW_HOME:-}" || { echo "missing flow: FLOW_HOME = $${FLOW_HOME:-}" >&2; exit 1; }
+	signoff sim signoff/multiplier.toml flow --corner tt_1v80_27c --samples 0 -j 1 --out build/flow
 
 # run the project's test, as CI does
 test: netlist cosim meas-test signoff

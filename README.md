@@ -31,7 +31,8 @@ Leaves are xschem schematics (`xschem/`), the top level is hand-written SPICE
 (`spice/dtm_top.spice`) with the kit's sky130_fd_sc_hd buffers and clock gate between the FSM
 (`rtl/dtm_cal.sv`, run in ngspice's d_cosim through Icarus) and the analog. Benches are plain
 ngspice decks in `benches/`; measurement code is Tcl in `meas/`, tested with tcltest in
-`tests/`.
+`tests/`. The FSM also has its own benches in Icarus (`tb/`) and is placed and routed on
+sky130_fd_sc_hd by the stock OpenROAD flow (`flow/`).
 
 ## Results
 
@@ -97,6 +98,10 @@ is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
 that failed stands on the pending list `signoff/pending`, which CI prints; the IP is not
 signed off while a row stands there.
 
+`make fsm` runs the FSM's bench and reset test alone (a few seconds), and `make flow` takes the
+FSM through OpenROAD (about a minute on two cores, with `$FLOW_HOME` pointing at the flow's
+install). Each is judged by its rows, and its runs are kept in build/fsm or build/flow.
+
 ## Use of the IP
 
 | Port | Dir | Meaning |
@@ -149,6 +154,8 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | holdsine | V1 = V2 = 200 mV-peak 10 kHz sines in phase, clock stopped after DONE, gmin = 1e-15 S | mean_start_mv, mean_end_mv, drift_mv |
 | dacstep | the analog chain without the FSM, core in reset, codes 0 to 63 for 2 µs each, HALF low | lsb_mv, span_lo_mv, span_hi_mv (reach either side of code 32), dnl_max_lsb |
 | holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
+| fsm (command, no corners) | tb/dtm_cal_tb.sv in Icarus: the FSM around a model of the analog path (offset, trim LSB of 4.92, 4.70 and 5.21 mV for the three sign-off corners, Q = VOUT > VREF), 2673 calibrations over every trip point, every half-LSB tie and 400 fixed-seed offsets a corner within ±250 mV, then a recalibration, a reset mid-search and a stopped clock; tb/dtm_cal_reset_tb.sv: two FSMs with the clock held low and high while RST_N and Q are unknown, then RST_N low | failures (final code not the nearest, DONE early or late, sequence and hold checks), reset_x_outputs (unknown outputs before any clock edge and one cycle later), runs |
+| flow (command, no corners) | flow/flow.tcl: the stock OpenROAD flow (`$FLOW_HOME`) on flow/config.mk and flow/constraint.sdc, slow and fast libraries (ss 100 °C 1.60 V, ff −40 °C 1.95 V), 1 MHz clock, 200 ns input and output delays, ±5 % derate | setup_slack_ns and hold_slack_ns (worst over both corners), route_violations (last detailed-route iteration) |
 | core_thd | dtm_core alone with dtm_bias, inputs through 1 kΩ, reset after a supply ramp, OUTX and OUTY loaded by the amplifier's input pair; 100 mV-peak 10 kHz sine on V1, V2 = 200 mV | thd_pct (configuration signoff/dtm_core.toml, on the extracted core) |
 
 Characterisation outside CI uses the configurations in `char/`, each driven by one make target
@@ -189,8 +196,9 @@ that never falls 3 dB gives the highest frequency as a lower bound.
     layout/     dtm_core.tcl (Magic) and the picture's generator
     spice/      dtm_top.spice (hand-written top level)
     rtl/        dtm_cal.sv (calibration FSM) and its d_cosim wrapper
-    tb/         the FSM's self-checking bench (not yet a sign-off bench: see signoff/pending)
-    benches/    ngspice decks, the shared harness, the command benches (hold, ktemp) in Tcl
+    tb/         the FSM's self-checking bench and its reset test (Icarus)
+    flow/       the FSM's OpenROAD flow: config.mk, constraint.sdc and flow.tcl
+    benches/    ngspice decks, the shared harness, the command benches (hold, ktemp, fsm) in Tcl
     meas/       measurement code (surface fit, THD, tones and -3 dB, K over temperature)
     tests/      tcltest suite of meas/ and the project's own test waveforms (tests/cases/)
     signoff/    the sign-off configurations, the locked limits' copies, the pending list and the

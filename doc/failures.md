@@ -229,3 +229,23 @@ crossings`, extracted core). The amplifier's currents must stay exact copies of 
 sizes are back at 2/2. A separate 4/4 diode for the bias's own sources would keep both, at
 another branch of 1 µA; it is not built. K over mismatch stands at a sigma of 5.5 % at
 tt_1v80_27c, and the 100-sample record gives its spread at ff_1v98_85c.
+
+## FSM bench: Icarus 13 crashed before time 0
+`vvp` on the self-checking bench exited with status 139 and printed nothing (`iverilog -g2012
+-s dtm_cal_tb rtl/dtm_cal.sv tb/dtm_cal_tb.sv`, Icarus 13.0). Cause: the queues that record
+CMPEN's edges were declared inside the `task automatic` that runs one calibration, and Icarus
+13 crashes on `.size()` of such a queue. Fix: the queues are declared at module scope and
+emptied with `.delete()` at the start of each calibration.
+
+## FSM bench: decisions on an unknown start, and a reset test that could not fail
+Once the bench ran, its first step (five clock edges with RST_N and Q unknown, then RST_N low)
+gave four failures: the comparator model saw a rising edge of CLK gated by an unknown CMPEN,
+and counted decisions with RSTG unknown. The same step was also the reset test, and it read
+no unknown output even with CMPEN removed from the reset branch: an unknown RST_N takes the
+else branch, the synchroniser fills with ones, the unknown state hits the default branch,
+and that branch sets every output. Fix: the bench starts in reset with the clock held, and the
+reset test is a bench of its own (tb/dtm_cal_reset_tb.sv) in which the clock is held, low for
+one copy of the FSM and high for another, while RST_N and Q are unknown. RST_N then falls
+and the unknown outputs are counted before any clock edge and one cycle later. With CMPEN
+dropped from the reset branch this test counts 4 unknown outputs, where the old step counted
+none (`tclsh benches/fsm.tcl` on a patched copy of the project).
