@@ -60,15 +60,15 @@ module dtm_cal_tb;
         return offset_mv + (real'(code) - 32.0 - (done === 1'b1 ? 0.0 : 0.5)) * lsb_mv;
     endfunction
 
+    function automatic real magnitude(input real v);
+        return v < 0.0 ? -v : v;
+    endfunction
+
     function automatic int nearest_code();
-        real best;
         nearest_code = 0;
-        best = 1.0e9;
-        for (int c = 0; c < 64; c++)
-            if ((vout_mv(6'(c), 1'b1) < 0.0 ? -vout_mv(6'(c), 1'b1) : vout_mv(6'(c), 1'b1)) < best) begin
-                best = vout_mv(6'(c), 1'b1) < 0.0 ? -vout_mv(6'(c), 1'b1) : vout_mv(6'(c), 1'b1);
+        for (int c = 1; c < 64; c++)
+            if (magnitude(vout_mv(6'(c), 1'b1)) < magnitude(vout_mv(6'(nearest_code), 1'b1)))
                 nearest_code = c;
-            end
     endfunction
 
     // comparator: clock gate latch, decision on CLKC's rising edge, Q = VOUT > VREF
@@ -195,13 +195,10 @@ module dtm_cal_tb;
         code = nearest_code();
         residual_lsb = vout_mv(TRIM, 1'b1) / lsb_mv;
         if (TRIM !== 6'(code) &&
-            (vout_mv(TRIM, 1'b1) < 0.0 ? -vout_mv(TRIM, 1'b1) : vout_mv(TRIM, 1'b1)) >
-            (vout_mv(6'(code), 1'b1) < 0.0 ? -vout_mv(6'(code), 1'b1) : vout_mv(6'(code), 1'b1)) + 1.0e-6)
+            magnitude(vout_mv(TRIM, 1'b1)) > magnitude(vout_mv(6'(code), 1'b1)) + 1.0e-6)
             fail(name, $sformatf("TRIM %0d, nearest code %0d", TRIM, code));
-        if (code > 0 && code < 63) begin
-            if ((residual_lsb < 0.0 ? -residual_lsb : residual_lsb) > worst_residual_lsb)
-                worst_residual_lsb = residual_lsb < 0.0 ? -residual_lsb : residual_lsb;
-        end
+        if (code > 0 && code < 63 && magnitude(residual_lsb) > worst_residual_lsb)
+            worst_residual_lsb = magnitude(residual_lsb);
 
         // hold: 10 cycles with the clock running and Q toggled behind the FSM's back
         trim_done = TRIM;

@@ -248,4 +248,5 @@ reset test is a bench of its own (tb/dtm_cal_reset_tb.sv) in which the clock is 
 one copy of the FSM and high for another, while RST_N and Q are unknown. RST_N then falls
 and the unknown outputs are counted before any clock edge and one cycle later. With CMPEN
 dropped from the reset branch this test counts 4 unknown outputs, where the old step counted
-none (`tclsh benches/fsm.tcl` on a patched copy of the project).
+none (benches/fsm.tcl in a patched copy of the project, and `signoff run
+signoff/multiplier.toml --only faults`, which failed fsm_reset_unknowns with 4 on its copy).
