@@ -189,9 +189,10 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - Medium
      - The clock is held while RST_N and Q are unknown, RST_N falls, and the outputs are
        counted before any edge and one cycle later.
-     - The logic fault drops one output from the reset branch and must raise
-       fsm.reset_x_outputs.
-     - Not built yet.
+     - The reset test of the fsm bench (row fsm_reset_unknowns), and the logic fault, which
+       drops CMPEN from the reset branch and must raise fsm.reset_x_outputs.
+     - The reset test counts no unknown output (``make fsm``). With the fault it counts 4,
+       where the old bench, with the clock running through an unknown RST_N, counted 0.
    * - D3
      - With the switch gate at VSS a gate settles where the off channel's subthreshold
        current balances the junction leakage, a few hundred mV below VG. The squarers are
