@@ -13,13 +13,13 @@ COSIM      := build/cosim/dtm_cal_cosim.vvp
 RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
-.PHONY: all netlist cosim test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
-        crossings headroom mismatch mismatch-startup mismatch-hold common-mode
-all: netlist cosim
+.PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
+        crossings headroom mismatch mismatch-startup mismatch-hold common-mode feedthrough
+all: netlist cosim model
 
 # check the tools and the kit
 check-tools:
-	@for t in xschem ngspice iverilog tclsh magic signoff; do \
+	@for t in xschem ngspice openvaf iverilog tclsh magic signoff; do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing kit: PDK_ROOT/PDK = $(PDK_ROOT)/$(PDK)" >&2; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so -o -f /usr/lib/ngspice/ivlng.so || \
@@ -43,8 +43,16 @@ $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s dtm_cal_cosim $(RTL)
 
+# compile the Verilog-A model for ngspice
+model: build/model/dtm_mult.osdi
+
+build/model/dtm_mult.osdi: model/dtm_mult.va
+	@command -v openvaf >/dev/null || { echo "missing tool: openvaf" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # run the project's test, as CI does
-test: netlist cosim meas-test signoff
+test: netlist cosim model meas-test signoff
 
 # run the tcltest suite of meas/
 meas-test:
@@ -52,7 +60,7 @@ meas-test:
 	tclsh tests/all.tcl
 
 # run signoff on each configuration in signoff/
-signoff: netlist cosim layout
+signoff: netlist cosim model layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
@@ -162,6 +170,18 @@ common-mode: netlist cosim layout
 	  echo "signoff sim exit status $$?" >> build/commonmode/recalibrated.part
 	mv build/commonmode/recalibrated.part build/commonmode/recalibrated.txt
 	tclsh char/commonmode.tcl build/commonmode doc/common-mode.md
+
+# the whole circuit's carrier and modulation feedthrough over ten mismatch samples
+FT_SAMPLES := 10
+FT_COMMAND := signoff sim char/feedthrough.toml feedthrough --corner tt_1v80_27c --samples $(FT_SAMPLES) -j $(PARALLEL)
+
+feedthrough: netlist cosim model layout
+	signoff validate char/feedthrough.toml
+	@mkdir -p build/feedthrough
+	set -o pipefail; $(FT_COMMAND) --out build/feedthrough/run 2>&1 | tee build/feedthrough/feedthrough.part; \
+	  echo "signoff sim exit status $$?" >> build/feedthrough/feedthrough.part
+	mv build/feedthrough/feedthrough.part build/feedthrough/feedthrough.txt
+	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" doc/feedthrough.md
 
 clean:
 	rm -rf build spec

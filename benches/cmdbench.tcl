@@ -42,9 +42,14 @@ proc cmdbench::run {deck name extra want {timeout 1800}} {
     puts $f ".end"
     close $f
 
-    # run ngspice in batch and collect the figures
+    # run ngspice in batch in the run's folder, where the deck's own files go, and collect
+    # the figures
     set command [list timeout $timeout ngspice -b $deck_file -o $log]
-    if {[catch {exec {*}$command >/dev/null 2>@1} message]} {
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec {*}$command >/dev/null 2>@1} message]
+    cd $here
+    if {$failed} {
         error "cmdbench: ngspice on $name failed ([string trim $message]); see $log"
     }
     set figures [cmdbench::figures $log]

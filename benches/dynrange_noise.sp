@@ -1,0 +1,42 @@
+* dynrange_noise: output noise of the analog path with the gates held in reset
+
+* The reset switches give the gates a DC path, so .noise has an operating point. The command
+* bench sets fnoise, the top of the band (the model's pole).
+.options sparse
+.param vcm = 0.9
+.csparam fnoise = {fnoise}
+
+* supply, reference current, reset held, trim at the reset code with DONE high
+vsup vdd 0 {vdd}
+iref 0 iref 1u
+vrstg rstg 0 {vdd}
+vt5 t5 0 {vdd}
+vt0 t0 0 0
+vdone done 0 {vdd}
+
+* inputs at common mode through 1 kohm each, V1 carrying the noise analysis's input
+vs1p s1p 0 dc {vcm} ac 1
+vs1n s1n 0 {vcm}
+vs2p s2p 0 {vcm}
+vs2n s2n 0 {vcm}
+r1p s1p v1p 1k
+r1n s1n v1n 1k
+r2p s2p v2p 1k
+r2n s2n v2n 1k
+
+* the analog path, wired as in dtm_top, and the SoC's 2 pF load
+xbias vdd 0 iref vg nb nbd nba pb vref dtm_bias
+xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
+xdac  vdd 0 nbd t5 t0 t0 t0 t0 t0 done outx outy dtm_dac
+xota  vdd 0 outx outy tap vrefd pb nba vout dtm_ota
+xrnet vout tap vref vrefd 0 dtm_rnet
+cload vout 0 2p
+
+.control
+set num_threads=1
+noise v(vout, vref) vs1p dec 20 10 $&fnoise
+setplot noise2
+let noise_rms_uv = 1e6 * onoise_total
+print noise_rms_uv
+.endc
+.end

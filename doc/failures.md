@@ -229,3 +229,16 @@ crossings`, extracted core). The amplifier's currents must stay exact copies of 
 sizes are back at 2/2. A separate 4/4 diode for the bias's own sources would keep both, at
 another branch of 1 µA; it is not built. K over mismatch stands at a sigma of 5.5 % at
 tt_1v80_27c, and the 100-sample record gives its spread at ff_1v98_85c.
+
+## model bench: the core's grid stopped at the fast corner
+The first run of the model bench at ff_1v98_85c (`signoff sim signoff/multiplier.toml model
+--corner ff_1v98_85c`, extracted core) stopped at 139 µs with "Timestep too small", trouble at
+the branch of a B source. Cause: behavioural sources drove the input capacitors directly, so
+every 50 ns step of the grid was an ideal voltage step into the MIM plates. Fix: linear E
+sources about a common-mode source, each input through 1 kΩ as in the whole circuit's harness.
+
+## model bench: files written into the project's root
+The first model bench wrote `coregrid.txt` into the project's root and then could not find it
+in its run folder. Cause: benches/cmdbench.tcl started ngspice in the command's own folder,
+which is the project's root, and `wrdata` writes relative to it. Fix: cmdbench.tcl starts
+ngspice in the run's folder (SIGNOFF_DIR), as signoff does for its own decks.
