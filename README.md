@@ -97,7 +97,7 @@ ff_1v98, extracted core; the datasheet has the whole table).
 
 ## Set-up and use
 
-This machine's kind has the tools (ngspice 45 with d_cosim, xschem, Icarus, tclsh, the
+This machine's kind has the tools (ngspice 45 with d_cosim, OpenVAF, xschem, Icarus, tclsh, the
 sky130A kit in `$PDK_ROOT`). Two commands:
 
     make demo    # the whole circuit at typical, from the supply ramp to the product: prints K,
@@ -184,6 +184,8 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
 | fsm (command, no corners) | tb/dtm_cal_tb.sv in Icarus: the FSM around a model of the analog path (offset, trim LSB of 4.92, 4.70 and 5.21 mV for the three sign-off corners, Q = VOUT > VREF), 2673 calibrations over every trip point, every half-LSB tie and 400 fixed-seed offsets a corner within ±250 mV, then a recalibration, a reset mid-search and a stopped clock; tb/dtm_cal_reset_tb.sv: two FSMs with the clock held low and high while RST_N and Q are unknown, then RST_N low | failures (final code not the nearest, DONE early or late, sequence and hold checks), reset_x_outputs (unknown outputs before any clock edge and one cycle later), runs |
 | flow (command, no corners) | flow/flow.tcl: the stock OpenROAD flow (`$FLOW_HOME`) on flow/config.mk and flow/constraint.sdc, slow and fast libraries (ss 100 °C 1.60 V, ff −40 °C 1.95 V), 1 MHz clock, 200 ns input and output delays, ±5 % derate | setup_slack_ns and hold_slack_ns (worst over both corners), route_violations (last detailed-route iteration) |
+| model (command) | the Verilog-A model fitted from the blocks (core, bias and DAC on a 9 × 9 grid; amplifier and divider by DC sweep and AC), against the whole circuit on the four full-scale points; the model with a 200 kHz carrier on V1 and 10 kHz modulation on V2 | k_model_per_v, k_circuit_per_v, k_error_pct, the model's parameters, am_spur_dbc (doc/model.md) |
+| dynrange (command) | .noise of the analog path with the reset held, up to the model's pole, then the model's THD against V1's amplitude within the fitted range, V2 = 200 mV | noise_rms_uv, top_amplitude_mv, top_by_thd, top_by_range, top_by_swing, dr_db |
 | core_thd | dtm_core alone with dtm_bias, inputs through 1 kΩ, reset after a supply ramp, OUTX and OUTY loaded by the amplifier's input pair; 100 mV-peak 10 kHz sine on V1, V2 = 200 mV | thd_pct (configuration signoff/dtm_core.toml, on the extracted core) |
 
 Characterisation outside CI uses the configurations in `char/`, each driven by one make target
@@ -195,6 +197,8 @@ that writes its table into a document of `doc/`:
 | `make mismatch` | startup at tt_1v80_27c and hold at ff_1v98_85c over 100 fixed-seed samples | doc/mismatch.md |
 | `make common-mode` | commonmode (K and offset as the common mode moves after calibration), recalibrated (calibration at 0.3 to 1.5 V), singleended and linearity, at three corners, on the schematic | doc/common-mode.md |
 | `make headroom` | headroom (smallest Vds − Vdsat of the core's devices at OUTX and OUTY over the four full-scale points), on the schematic because the probes name devices | build/headroom/headroom.txt |
+| `make feedthrough` | feedthrough (the whole circuit with a 200 kHz carrier on V1 and 10 kHz modulation on V2) at tt_1v80_27c over ten fixed-seed samples | doc/feedthrough.md |
+| `make datasheet` | equilibrium (operating point at leakage equilibrium, gates' time constant), longhold (recalibration interval and strong inversion at 27, 50 and 85 °C), psrr, and the curves' runs | doc/characterisation.md and the datasheet's PNGs |
 | `make layout-png` | draws the core and writes its picture | doc/dtm_core_layout.png |
 
 ## Measurement commands
@@ -214,6 +218,7 @@ analysed.
 | `bw.tcl ?-atleast? ?-amp? ?-in INCOL? FILE FREQCOL GAINCOL` | gain_ref_db at the lowest frequency and bw_mhz; with -amp the column holds amplitudes |
 | `ktemp.tcl K_0C K_27C K_85C` | k_shift_db, the larger in magnitude of the shifts at 27 and 85 °C from K at 0 °C |
 | `k4.tcl OPP OPM OMP OMM A B` | k_per_v = (OPP − OPM − OMP + OMM)/(4AB) |
+| `feedthrough.tcl FILE TIMECOL OUTCOL TSTART` | sideband_mv, carrier_mv, modulation_mv, carrier_dbc and modulation_dbc over one 100 µs period from TSTART |
 
 The -3 dB point is interpolated linearly in dB against log frequency, and with -atleast a gain
 that never falls 3 dB gives the highest frequency as a lower bound.
@@ -223,15 +228,19 @@ that never falls 3 dB gives the highest frequency as a lower bound.
     xschem/     leaf schematics and symbols: dtm_core dtm_bias dtm_ota dtm_rnet dtm_dac dtm_comp
     layout/     dtm_core.tcl (Magic) and the picture's generator
     spice/      dtm_top.spice (hand-written top level)
+    model/      dtm_mult.va, the Verilog-A model (`make model` compiles it into build/model/)
     rtl/        dtm_cal.sv (calibration FSM) and its d_cosim wrapper
     tb/         the FSM's self-checking bench and its reset test (Icarus)
     flow/       the FSM's OpenROAD flow: config.mk, constraint.sdc and flow.tcl
-    benches/    ngspice decks, the shared harness, the command benches (hold, ktemp, fsm) in Tcl
-    meas/       measurement code (surface fit, THD, tones and -3 dB, K over temperature)
+    benches/    ngspice decks, the shared harness, the command benches (hold, ktemp, fsm, model,
+                dynrange) in Tcl
+    meas/       measurement code (surface fit, THD, tones and -3 dB, K over temperature, model
+                fit, feedthrough, droop)
     tests/      tcltest suite of meas/ and of the results table's generator, the project's own
                 test waveforms (tests/cases/) and the planted faults (tests/faults/)
     signoff/    the sign-off configurations, the locked limits' copies, the pending list and the
                 generators of the README's results and key-parameter tables
     char/       characterisation outside CI: configurations and table generators
-    doc/        design failures (failures.md), the review table (design_review.rst), the layout
-                note and the characterisation records
+    doc/        the datasheet (datasheet.md) and its curves, the model (model.md), design failures
+                (failures.md), the review table (design_review.rst), the layout note and the
+                characterisation records

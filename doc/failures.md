@@ -265,3 +265,16 @@ and the unknown outputs are counted before any clock edge and one cycle later. W
 dropped from the reset branch this test counts 4 unknown outputs, where the old step counted
 none (benches/fsm.tcl in a patched copy of the project, and `signoff run
 signoff/multiplier.toml --only faults`, which failed fsm_reset_unknowns with 4 on its copy).
+
+## model bench: the core's grid stopped at the fast corner
+The first run of the model bench at ff_1v98_85c (`signoff sim signoff/multiplier.toml model
+--corner ff_1v98_85c`, extracted core) stopped at 139 µs with "Timestep too small", trouble at
+the branch of a B source. Cause: behavioural sources drove the input capacitors directly, so
+every 50 ns step of the grid was an ideal voltage step into the MIM plates. Fix: linear E
+sources about a common-mode source, each input through 1 kΩ as in the whole circuit's harness.
+
+## model bench: files written into the project's root
+The first model bench wrote `coregrid.txt` into the project's root and then could not find it
+in its run folder. Cause: benches/cmdbench.tcl started ngspice in the command's own folder,
+which is the project's root, and `wrdata` writes relative to it. Fix: cmdbench.tcl starts
+ngspice in the run's folder (SIGNOFF_DIR), as signoff does for its own decks.
