@@ -186,6 +186,7 @@ SHEET_CONFIG  := char/datasheet.toml
 SHEET_HOLD_CORNERS := ff_1v98_85c,tt_1v80_27c
 SHEET_HOLD_TEMPS   := 27,50,85
 SHEET_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
+SHEET_AMPLITUDES := 0.025,0.05,0.1,0.2,0.3,0.4
 
 # Run one datasheet bench into build/sheet/NAME.txt, keeping the printout and the tool's exit
 # status: sheet_run NAME, BENCH, signoff sim options
@@ -219,6 +220,7 @@ datasheet-curves: netlist cosim layout
 	$(call sheet_run,linearity,linearity,--corner tt_1v80_27c -j 1)
 	$(call sheet_run,bandwidth,bandwidth,--corner tt_1v80_27c --at temp=27 -j 1)
 	$(call sheet_run,startup,startup,--corner tt_1v80_27c -j 1)
+	$(call sheet_run,thdamp,thdamp,--corner tt_1v80_27c --at amp=$(SHEET_AMPLITUDES) -j $(PARALLEL))
 
 # the whole circuit's carrier and modulation feedthrough over ten mismatch samples
 FT_SAMPLES := 10

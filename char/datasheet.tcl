@@ -218,6 +218,25 @@ if {[catch {
     fail "frequency response" $message
 }
 
+# THD against the amplitude of V1
+if {[catch {
+    set runs [printout thdamp thdamp]
+    set rows {}
+    dict for {where figures} $runs {
+        if {![regexp {amp=(\S+)} $where -> amplitude]} {error "no amplitude in the run at $where"}
+        lappend rows [list [expr {1e3 * $amplitude}] [need $runs $where thd_pct]]
+    }
+    if {[llength $rows] < 2} {error "fewer than two amplitudes"}
+    set rows [lmap row [lsort -real -index 0 $rows] {join $row " "}]
+    set file [data thd_amplitude.dat $rows]
+    plot thd_amplitude [list \
+        "set title 'THD against V1, V2 = 200 mV, 10 kHz, tt, 1.8 V, 27 C (dtm\\_core extracted)'" \
+        "set logscale y; set xlabel 'V1 peak (mV)'; set ylabel 'THD (%)'" \
+        "plot '$file' using 1:2 with linespoints pt 7 title 'transistors'"]
+} message]} {
+    fail "THD against amplitude" $message
+}
+
 # calibration waveform
 if {[catch {
     printout startup startup

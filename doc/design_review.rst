@@ -219,8 +219,10 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - Medium
      - The model clips at the amplifier's measured swing, the sweep stays inside the fitted
        range, and the bench prints which limit set the top amplitude.
-     - dynrange's printed limit and figure.
-     - Not built yet.
+     - dynrange's printed limit and figure (stretch row dynamic_range).
+     - At the three corners the top amplitude is set by the fitted range (200 mV), where the
+       model's THD is 0.12 % at most. dr_db 41.4-44.7 dB against the stretch 50 dB, missed
+       (``signoff sim signoff/multiplier.toml dynrange``, noise on the extracted core).
    * - D5
      - The AM spur was the largest tone other than the sidebands, which includes DC, so 1 mV
        of residual offset against 0.2 V sidebands reads -46 dBc. The model holds no linear
@@ -231,4 +233,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        modulation feedthrough are measured on transistors over ten mismatch samples (make
        target, recorded), and the datasheet says which terms the model holds.
      - model.am_spur_dbc and the feedthrough record.
-     - Not built yet.
+     - The model's largest spur is its carrier from the nominal a10, -42.7 to -44.9 dBc. On
+       transistors over ten samples at tt the carrier is -39.1 dBc on average and -30.3 dBc at
+       worst (``make feedthrough``, extracted core). The datasheet lists the terms the model
+       holds.

@@ -127,6 +127,12 @@ bandwidth bench, extracted core):
 
 ![Frequency response](frequency_response.png)
 
+THD against the peak of V1, with V2 = 200 mV and a 10 kHz sine, at tt_1v80_27c (bench
+thdamp of `make datasheet-curves`, extracted core). It stays under 0.2 % up to 400 mV, twice
+the full scale, where the output reaches 0.8 V:
+
+![THD against amplitude](thd_amplitude.png)
+
 Calibration after the supply ramp at tt_1v80_27c (startup bench, extracted core):
 
 ![Calibration](calibration.png)
@@ -139,3 +145,35 @@ mismatch-startup`, extracted core):
 Layout of dtm_core (`make layout-png`):
 
 ![dtm_core layout](dtm_core_layout.png)
+
+## Model
+
+The Verilog-A model `model/dtm_mult.va` (Behavioural model) stands for the calibrated
+multiplier in a system simulation:
+
+    VOUT − VREF = K·v1·v2 + c31·v1³·v2 + c13·v1·v2³ + a10·v1 + a01·v2 + vos
+
+through one pole fp and a smooth clip at the amplifier's measured swing. Its parameters are
+fitted at each corner from block simulations by the command bench `model`. It holds K, the two
+cubic terms, the nominal linear feedthrough a10 and a01, the residual offset, the pole and the
+swing. It holds no common mode, supply, temperature, noise, calibration or mismatch, so the
+feedthrough of a given part (below) is larger than the model's.
+
+| Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c | Run and view |
+|---|---|---|---|---|
+| K error of the model against the transistors | 0.42 % | 0.52 % | 0.40 % | `signoff sim signoff/multiplier.toml model`, extracted core |
+| Closed-loop pole fp | 3.56 MHz | 2.58 MHz | 3.82 MHz | same run, amplifier and divider on the schematic |
+| Output swing about VREF | +0.856, −0.889 V | +0.776, −0.802 V | +0.930, −0.969 V | same run |
+| Largest AM spur, 200 kHz carrier on V1 with 10 kHz on V2 | −43.9 dBc | −44.9 dBc | −42.7 dBc | same run, model |
+| Output noise to fp, reset held | 1.95 mV rms | 1.64 mV rms | 2.36 mV rms | `signoff sim signoff/multiplier.toml dynrange`, .noise on the extracted core |
+| Dynamic range at the top amplitude (±200 mV, the fitted range) | 43.2 dB | 44.7 dB | 41.4 dB | same run, model THD |
+
+Note that the noise of this clocked circuit is an estimate from `.noise` with the reset switches
+on. The dynamic range is limited by the fitted range of ±200 mV, where the model's THD is at
+most 0.12 %, and not by distortion; the stretch target of 50 dB is not met.
+
+On transistors, over ten fixed-seed samples at tt_1v80_27c, the carrier feeds through at
+−39.1 dBc on average (worst −30.3 dBc) and the modulation at −36.4 dBc (worst −31.6 dBc),
+against the larger sideband (`make feedthrough`, extracted core; Carrier and modulation
+feedthrough over mismatch).
+
