@@ -35,8 +35,9 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - multiply prints the four full-scale outputs at every corner (rows k_typical,
        k_corners). startup's search runs at three corners and over ten mismatch samples.
      - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.93 /V at tt.
-       Trimmed offset within 3.6 mV over the samples. The FSM bench's polarity case is not
-       built yet (pending: fsm-bench).
+       Trimmed offset within 3.6 mV over the samples. The FSM bench checks the nearest code
+       for offsets of both signs (``make fsm``: 0 failures); a copy with Q inverted, tried
+       once by hand and not kept as a planted fault, gave 2577 failures.
    * - R2
      - At ss_1v62_0c the pfet_01v8 threshold is about 1.11 V. The load node sat near 0.2 V and
        dipped 35 mV at full scale, while the hottest squarer half needed a Vdsat of
@@ -111,8 +112,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - holdsine (row offset_drift_sine), holdlin (row linearity_after_hold), hold's
        k_end_nominal_per_v and k_end_stress_per_v.
      - Mean drift 0.56 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
-       millisecond at ff_1v98_85c equal their values before it. The datasheet's equilibrium
-       operating point and the long hold record are not built yet (pending: datasheet).
+       millisecond at ff_1v98_85c equal their values before it. The equilibrium operating point and the long hold record
+       are in the datasheet's characterisation (D3).
    * - R9
      - From 0 to 85 C the kit's mu_n falls 38 % and mu_p 24 %, so sqrt(mu_n/mu_p) loses
        0.8-1.1 dB. With resistive loading and a resistor-defined Vov0 the shift of K reached
