@@ -45,11 +45,11 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -o $@ -s dtm_cal_cosim $(RTL)
 
 # run the FSM's self-checking bench and its reset test in Icarus, judged by their rows
-fsm: check-tools
+fsm: check-tools model
 	signoff sim signoff/multiplier.toml fsm --corner tt_1v80_27c --samples 0 -j 1 --out build/fsm
 
 # take the FSM through the stock OpenROAD flow on two cores and judge slack and route
-flow:
+flow: model
 	@for t in yosys openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	@test -d "$${FLOW_HOME:-}" || { echo "missing flow: FLOW_HOME = $${FLOW_HOME:-}" >&2; exit 1; }
 	signoff sim signoff/multiplier.toml flow --corner tt_1v80_27c --samples 0 -j 1 --out build/flow
@@ -88,7 +88,7 @@ check-demo-tools:
 
 # run the whole circuit at typical: K, the offsets before and after trim, DONE's cycle and
 # build/demo/startup.png
-demo: netlist cosim layout check-demo-tools
+demo: netlist cosim model layout check-demo-tools
 	signoff sim -j 1 signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
 	signoff sim -j 1 signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
@@ -117,7 +117,7 @@ CROSS_CORNERS := ss_1v62_85c ff_1v62_85c ff_1v98_0c ss_1v62_0c_rclow ff_1v98_85c
 CROSS_BENCHES := startup multiply linearity stability dacstep
 CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c).txt))
 
-crossings: netlist cosim layout
+crossings: netlist cosim model layout
 	signoff validate $(CROSS_CONFIG)
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -k -j$(PARALLEL) $(CROSS_RUNS)
@@ -135,7 +135,7 @@ build/crossings/%.txt:
 # run the headroom probe on the schematic, where the devices keep their names
 HEADROOM_CORNERS := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c,ss_1v62_0c_rclow,ss_1v62_85c
 
-headroom: netlist cosim layout
+headroom: netlist cosim model layout
 	signoff validate char/headroom.toml
 	@mkdir -p build/headroom
 	set -o pipefail; signoff sim char/headroom.toml headroom --schematic --samples 0 \
@@ -152,14 +152,14 @@ CM_CALIBRATIONS := 0.3,0.5,0.7,0.9,1.1,1.3,1.5
 mismatch: mismatch-startup mismatch-hold
 	tclsh char/mismatch.tcl build/mismatch doc/mismatch.md
 
-mismatch-startup: netlist cosim layout
+mismatch-startup: netlist cosim model layout
 	@mkdir -p build/mismatch
 	set -o pipefail; signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
 	  -j $(PARALLEL) --out build/mismatch/startup 2>&1 | tee build/mismatch/startup.part; \
 	  echo "signoff sim exit status $$?" >> build/mismatch/startup.part
 	mv build/mismatch/startup.part build/mismatch/startup.txt
 
-mismatch-hold: netlist cosim layout
+mismatch-hold: netlist cosim model layout
 	@mkdir -p build/mismatch
 	set -o pipefail; signoff sim $(MAIN_CONFIG) hold --corner ff_1v98_85c --samples $(SAMPLES) \
 	  -j $(PARALLEL) --out build/mismatch/hold 2>&1 | tee build/mismatch/hold.part; \
@@ -167,7 +167,7 @@ mismatch-hold: netlist cosim layout
 	mv build/mismatch/hold.part build/mismatch/hold.txt
 
 # run on the schematic, where the probes find the core's devices by name
-common-mode: netlist cosim layout
+common-mode: netlist cosim model layout
 	signoff validate $(CM_CONFIG)
 	@mkdir -p build/commonmode
 	set -o pipefail; for b in commonmode singleended linearity; do \
@@ -198,23 +198,23 @@ sheet_run = set -o pipefail; signoff sim $(SHEET_CONFIG) $(2) --samples 0 $(3) -
 datasheet: datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves check-demo-tools
 	tclsh char/datasheet.tcl build/sheet build/mismatch doc/characterisation.md doc
 
-datasheet-equilibrium: netlist cosim layout
+datasheet-equilibrium: netlist cosim model layout
 	signoff validate $(SHEET_CONFIG)
 	@mkdir -p build/sheet
 	$(call sheet_run,equilibrium,equilibrium,--corner ff_1v98_85c -j 1)
 
-datasheet-longhold: netlist cosim layout
+datasheet-longhold: netlist cosim model layout
 	signoff validate $(SHEET_CONFIG)
 	@mkdir -p build/sheet
 	$(call sheet_run,longhold,longhold,--corner $(SHEET_HOLD_CORNERS) --at temp=$(SHEET_HOLD_TEMPS) -j $(PARALLEL))
 
-datasheet-psrr: netlist cosim layout
+datasheet-psrr: netlist cosim model layout
 	signoff validate $(SHEET_CONFIG)
 	@mkdir -p build/sheet
 	$(call sheet_run,psrr,psrr,--corner $(SHEET_CORNERS) -j $(PARALLEL))
 
 # The bandwidth row runs at 85 C; the curve is taken at 27 C.
-datasheet-curves: netlist cosim layout
+datasheet-curves: netlist cosim model layout
 	signoff validate $(SHEET_CONFIG)
 	@mkdir -p build/sheet
 	$(call sheet_run,linearity,linearity,--corner tt_1v80_27c -j 1)

@@ -1,7 +1,5 @@
 * bandwidth: -3 dB bandwidth from V1 to the output, V2 = 200 mV
 
-* The specification judges this row on the extracted core. Until the core is drawn, the core
-* here is its schematic, and the sign-off figure says so.
 .param nclk = 1e6
 .param vcm = 0.9
 .model dtm_cal_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/dtm_cal_cosim.vvp"]

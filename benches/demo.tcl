@@ -24,7 +24,7 @@ if {[catch {
     # print the figures of the two runs
     set startup [figures $startup_dir]
     set multiply [figures $multiply_dir]
-    puts "dewtrim_multiplier at tt_1v80_27c (schematic leaves, FSM in d_cosim):"
+    puts "dewtrim_multiplier at tt_1v80_27c (dtm_core extracted, the other blocks schematic, FSM in d_cosim):"
     puts [format "  DONE at clock cycle        %d (limit 100)" [expr {int([need $startup done_cycles])}]]
     puts [format "  trim code                  %d" [expr {int([need $startup trim_code])}]]
     puts [format "  offset before trim         %+.2f mV" [need $startup offset_untrimmed_mv]]

@@ -56,9 +56,10 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - High
      - C1 and C2 sized for k = C1/CT of about 0.447, with the gate, the switch and the wiring
        counted in CT.
-     - multiply (row k_typical). The core's K from the model bench's block fit is not built
-       yet.
-     - K 9.93 /V at tt (limit 9.5-10.5), extracted core.
+     - multiply (row k_typical), and the model bench's fit of the core alone with its bias
+       and DAC, whose a11 times the amplifier's gain is the model's K (row model_k_error).
+     - K 9.93 /V at tt (limit 9.5-10.5), extracted core. The block fit gives 9.89 /V, 0.42 %
+       from the whole circuit.
    * - R4
      - Megaohm res_high_po feedback arms at the amplifier's inputs, with the kit's end
        capacitance, put a pole at 1-2 MHz. The phase margin was 30-37 deg against 55 deg, and
