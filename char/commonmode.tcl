@@ -12,18 +12,6 @@ if {[llength $argv] != 2} {
 }
 lassign $argv rundir doc
 
-# Figures a log printed as "name = number".
-proc log_figures {file} {
-    set figures [dict create]
-    foreach line [split [record::text $file] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]
-            && [string is double -strict $v]} {
-            dict set figures $k $v
-        }
-    }
-    return $figures
-}
-
 set missing 0
 proc cell {figures name fmt {unit ""}} {
     if {![dict exists $figures $name]} {
@@ -39,7 +27,7 @@ set runs [dict create]
 foreach corner $corners {
     set log [file join $rundir commonmode spec commonmode $corner run.log]
     lappend logs $log
-    dict set runs $corner [expr {[file exists $log] ? [log_figures $log] : {}}]
+    dict set runs $corner [expr {[file exists $log] ? [record::figures $log] : {}}]
 }
 set head "| Step | Common mode | Vov0 at [lindex $corners 0] |"
 set rule "|---|---|---|"

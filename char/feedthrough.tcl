@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here record.tcl]
+source [file join [file dirname $here] meas meas.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh char/feedthrough.tcl RUNDIR COMMAND DOC"
@@ -16,14 +17,8 @@ set values [dict create]
 set folders [glob -nocomplain -directory [file join $rundir spec feedthrough] tt_1v80_27c_sample_*]
 foreach folder $folders {
     regexp {_sample_(\d+)$} $folder -> sample
-    set figures [dict create]
-    if {![catch {record::text [file join $folder post.log]} text]} {
-        foreach line [split $text \n] {
-            if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]
-                && [string is double -strict $v]} {
-                dict set figures $k $v
-            }
-        }
+    if {[catch {record::figures [file join $folder post.log]} figures]} {
+        set figures [dict create]
     }
     set row [list $sample]
     foreach name $names {
@@ -41,17 +36,6 @@ if {[llength $rows] == 0} {
     exit 1
 }
 puts "feedthrough: [llength $rows] samples"
-
-# Return the mean and the standard deviation of a list.
-proc spread {list} {
-    set n [llength $list]
-    set mean [expr {[tcl::mathop::+ {*}$list] / double($n)}]
-    set sum 0.0
-    foreach v $list {
-        set sum [expr {$sum + ($v - $mean) ** 2}]
-    }
-    list $mean [expr {$n > 1 ? sqrt($sum / ($n - 1)) : 0.0}]
-}
 
 # write the record
 set f [open $doc w]
@@ -72,9 +56,9 @@ puts $f ""
 puts $f "| Figure | Mean | Sigma | Worst |"
 puts $f "|---|---|---|---|"
 foreach name {carrier_dbc modulation_dbc} label {"Carrier (dBc)" "Modulation (dBc)"} {
-    lassign [spread [dict get $values $name]] mean sigma
-    set worst [tcl::mathfunc::max {*}[dict get $values $name]]
-    puts $f "| $label | [format %.1f $mean] | [format %.1f $sigma] | [format %.1f $worst] |"
+    set spread [meas::spread [dict get $values $name] $name]
+    puts $f [format "| %s | %.1f | %.1f | %.1f |" $label [dict get $spread mean] \
+        [dict get $spread sigma] [dict get $spread max]]
 }
 close $f
 puts "feedthrough: wrote $doc"

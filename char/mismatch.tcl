@@ -27,18 +27,6 @@ if {[llength $argv] != 2} {
 }
 lassign $argv rundir doc
 
-# Figures a log printed as "name = number".
-proc log_figures {file} {
-    set figures [dict create]
-    foreach line [split [record::text $file] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]
-            && [string is double -strict $v]} {
-            dict set figures $k $v
-        }
-    }
-    return $figures
-}
-
 proc fmt {v} { format %.4g $v }
 
 set lines {}
@@ -72,7 +60,7 @@ foreach {bench corner logname items} $plan {
     set missing [dict create]
     for {set s 1} {$s <= $count} {incr s} {
         set log [file join $rundir $bench spec $bench ${corner}_sample_$s $logname]
-        set figures [expr {[file exists $log] ? [log_figures $log] : {}}]
+        set figures [expr {[file exists $log] ? [record::figures $log] : {}}]
         foreach item $items {
             set figure [lindex $item 0]
             if {[dict exists $figures $figure]} {

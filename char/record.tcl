@@ -12,6 +12,18 @@ proc record::text {file} {
     return $text
 }
 
+# Figures that a log printed as "name = number", as a dict; a missing file is an error.
+proc record::figures {file} {
+    set figures [dict create]
+    foreach line [split [record::text $file] \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]
+            && [string is double -strict $v]} {
+            dict set figures $k $v
+        }
+    }
+    return $figures
+}
+
 # Figures of every run line of BENCH, as a dict WHERE -> {name value ...}.
 proc record::runs {text bench} {
     set runs [dict create]
