@@ -147,6 +147,11 @@ CM_CONFIG     := char/commonmode.toml
 CM_CORNERS    := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
 CM_CALIBRATIONS := 0.3,0.5,0.7,0.9,1.1,1.3,1.5
 
+# Run a signoff sim command with --out DIR and keep its printout in BASE.txt, ended by the
+# tool's exit status: keep_printout COMMAND, DIR, BASE
+keep_printout = set -o pipefail; $(1) --out $(2) 2>&1 | tee $(3).part; \
+	  echo "signoff sim exit status $$?" >> $(3).part; mv $(3).part $(3).txt
+
 # Each printout ends with the tool's exit status; the table's generator fails on a run that
 # left no figure, so a failed sample is recorded, never dropped.
 mismatch: mismatch-startup mismatch-hold
@@ -154,32 +159,23 @@ mismatch: mismatch-startup mismatch-hold
 
 mismatch-startup: netlist cosim model layout
 	@mkdir -p build/mismatch
-	set -o pipefail; signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
-	  -j $(PARALLEL) --out build/mismatch/startup 2>&1 | tee build/mismatch/startup.part; \
-	  echo "signoff sim exit status $$?" >> build/mismatch/startup.part
-	mv build/mismatch/startup.part build/mismatch/startup.txt
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
+	  -j $(PARALLEL),build/mismatch/startup,build/mismatch/startup)
 
 mismatch-hold: netlist cosim model layout
 	@mkdir -p build/mismatch
-	set -o pipefail; signoff sim $(MAIN_CONFIG) hold --corner ff_1v98_85c --samples $(SAMPLES) \
-	  -j $(PARALLEL) --out build/mismatch/hold 2>&1 | tee build/mismatch/hold.part; \
-	  echo "signoff sim exit status $$?" >> build/mismatch/hold.part
-	mv build/mismatch/hold.part build/mismatch/hold.txt
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) hold --corner ff_1v98_85c --samples $(SAMPLES) \
+	  -j $(PARALLEL),build/mismatch/hold,build/mismatch/hold)
 
 # run on the schematic, where the probes find the core's devices by name
 common-mode: netlist cosim model layout
 	signoff validate $(CM_CONFIG)
 	@mkdir -p build/commonmode
-	set -o pipefail; for b in commonmode singleended linearity; do \
-	  signoff sim $(CM_CONFIG) $$b --corner $(CM_CORNERS) --samples 0 --schematic -j $(PARALLEL) \
-	    --out build/commonmode/$$b 2>&1 | tee build/commonmode/$$b.part; \
-	  echo "signoff sim exit status $$?" >> build/commonmode/$$b.part; \
-	  mv build/commonmode/$$b.part build/commonmode/$$b.txt; done
-	set -o pipefail; signoff sim $(CM_CONFIG) recalibrated --corner $(CM_CORNERS) --samples 0 --schematic \
-	  -j $(PARALLEL) --at vcal=$(CM_CALIBRATIONS) --out build/commonmode/recalibrated 2>&1 \
-	  | tee build/commonmode/recalibrated.part; \
-	  echo "signoff sim exit status $$?" >> build/commonmode/recalibrated.part
-	mv build/commonmode/recalibrated.part build/commonmode/recalibrated.txt
+	for b in commonmode singleended linearity; do \
+	  $(call keep_printout,signoff sim $(CM_CONFIG) $$b --corner $(CM_CORNERS) --samples 0 --schematic \
+	    -j $(PARALLEL),build/commonmode/$$b,build/commonmode/$$b); done
+	$(call keep_printout,signoff sim $(CM_CONFIG) recalibrated --corner $(CM_CORNERS) --samples 0 --schematic \
+	  -j $(PARALLEL) --at vcal=$(CM_CALIBRATIONS),build/commonmode/recalibrated,build/commonmode/recalibrated)
 	tclsh char/commonmode.tcl build/commonmode doc/common-mode.md
 
 SHEET_CONFIG  := char/datasheet.toml
@@ -190,9 +186,7 @@ SHEET_AMPLITUDES := 0.025,0.05,0.1,0.2,0.3,0.4
 
 # Run one datasheet bench into build/sheet/NAME.txt, keeping the printout and the tool's exit
 # status: sheet_run NAME, BENCH, signoff sim options
-sheet_run = set -o pipefail; signoff sim $(SHEET_CONFIG) $(2) --samples 0 $(3) --out build/sheet/$(1) 2>&1 \
-	  | tee build/sheet/$(1).part; echo "signoff sim exit status $$?" >> build/sheet/$(1).part; \
-	  mv build/sheet/$(1).part build/sheet/$(1).txt
+sheet_run = $(call keep_printout,signoff sim $(SHEET_CONFIG) $(2) --samples 0 $(3),build/sheet/$(1),build/sheet/$(1))
 
 # write the datasheet's figures into doc/characterisation.md and its curves into doc/
 datasheet: datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves check-demo-tools
@@ -229,9 +223,7 @@ FT_COMMAND := signoff sim char/feedthrough.toml feedthrough --corner tt_1v80_27c
 feedthrough: netlist cosim model layout
 	signoff validate char/feedthrough.toml
 	@mkdir -p build/feedthrough
-	set -o pipefail; $(FT_COMMAND) --out build/feedthrough/run 2>&1 | tee build/feedthrough/feedthrough.part; \
-	  echo "signoff sim exit status $$?" >> build/feedthrough/feedthrough.part
-	mv build/feedthrough/feedthrough.part build/feedthrough/feedthrough.txt
+	$(call keep_printout,$(FT_COMMAND),build/feedthrough/run,build/feedthrough/feedthrough)
 	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" doc/feedthrough.md
 
 clean:
