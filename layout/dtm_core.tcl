@@ -29,6 +29,17 @@ proc via {kind x y} {
     crect $kind $x $y $size $size
 }
 
+# Take a metal1 point at (x, y) to its metal3 bus at yb: via1, a metal2 riser, via2
+proc to_bus {x y yb} {
+    via via1 $x $y
+    if {$yb > $y} {
+        rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$yb + 0.2}]
+    } else {
+        rect metal2 [expr {$x - 0.15}] [expr {$yb - 0.2}] [expr {$x + 0.15}] $y
+    }
+    via via2 $x $yb
+}
+
 # Label a port on top-cell metal
 proc pin {name layer x y} {
     crect $layer $x $y 0.3 0.3
@@ -271,9 +282,7 @@ for {set j 0} {$j <= 9} {incr j} {
     # Take the drain down to its bus
     set yb [dict get $ybus [lindex $drains [expr {$j - 1}]]]
     rect metal1 [expr {$x + 2.03}] [expr {$ysq - 0.5}] [expr {$x + 2.45}] [expr {$ysq + 0.3}]
-    via via1 [expr {$x + 2.24}] [expr {$ysq - 0.1}]
-    rect metal2 [expr {$x + 2.09}] [expr {$yb - 0.2}] [expr {$x + 2.39}] [expr {$ysq - 0.1}]
-    via via2 [expr {$x + 2.24}] $yb
+    to_bus [expr {$x + 2.24}] [expr {$ysq - 0.1}] $yb
 }
 
 # Drain buses
@@ -291,10 +300,7 @@ foreach {name net} $sinks {
     place $sink $name $x $ysink
     rect metal1 [expr {$x - 4.26}] [expr {$ysink - 9.9}] [expr {$x - 4.03}] [expr {$ysink - 9.0}]
     rect metal1 [expr {$x + 4.03}] [expr {$ysink + 7.6}] [expr {$x + 4.45}] [expr {$ysink + 8.4}]
-    via via1 [expr {$x + 4.24}] [expr {$ysink + 8.0}]
-    set yb [dict get $ybus $net]
-    rect metal2 [expr {$x + 4.09}] [expr {$ysink + 8.0}] [expr {$x + 4.39}] [expr {$yb + 0.2}]
-    via via2 [expr {$x + 4.24}] $yb
+    to_bus [expr {$x + 4.24}] [expr {$ysink + 8.0}] [dict get $ybus $net]
     incr k
 }
 rect metal1 1.02 [expr {$ysink + 9.005}] 38.98 [expr {$ysink + 9.4}]
@@ -312,20 +318,14 @@ foreach {name gnet dnet} $pfets {
 
     # Take the gate up to its bus
     rect metal1 [expr {$x - 0.3}] [expr {$ypfet + 12.025}] [expr {$x + 0.3}] [expr {$ypfet + 12.6}]
-    via via1 $x [expr {$ypfet + 12.33}]
-    set yb [dict get $ybus $gnet]
-    rect metal2 [expr {$x - 0.15}] [expr {$ypfet + 12.33}] [expr {$x + 0.15}] [expr {$yb + 0.2}]
-    via via2 $x $yb
+    to_bus $x [expr {$ypfet + 12.33}] [dict get $ybus $gnet]
 
     if {$gnet eq $dnet} {
         # Join the diode's drain to its gate
         rect metal1 [expr {$x + 1.8}] [expr {$ypfet + 11.6}] [expr {$x + 2.26}] [expr {$ypfet + 12.255}]
     } else {
         rect metal1 [expr {$x + 2.03}] [expr {$ypfet + 10.9}] [expr {$x + 2.45}] [expr {$ypfet + 11.6}]
-        via via1 [expr {$x + 2.24}] [expr {$ypfet + 11.25}]
-        set yb [dict get $ybus $dnet]
-        rect metal2 [expr {$x + 2.09}] [expr {$ypfet + 11.25}] [expr {$x + 2.39}] [expr {$yb + 0.2}]
-        via via2 [expr {$x + 2.24}] $yb
+        to_bus [expr {$x + 2.24}] [expr {$ypfet + 11.25}] [dict get $ybus $dnet]
     }
     incr k
 }
