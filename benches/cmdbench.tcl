@@ -29,6 +29,16 @@ proc cmdbench::run {deck name extra want {timeout 1800}} {
     close $f
     set body [string map [list {$ROOT} $root] [join [lrange [split $body \n] 1 end] \n]]
 
+    # Link each co-simulation file into the run's folder under a lowercase name, because
+    # ngspice lowercases a model's quoted parameters and a path with capitals is then not found.
+    set n 0
+    foreach {-> target} [regexp -all -inline {sim_args=\["([^"]+)"\]} $body] {
+        set link [string tolower "cosim_${name}_[incr n]"]
+        file delete [file join $dir $link]
+        file link -symbolic [file join $dir $link] $target
+        set body [string map [list "\"$target\"" "\"./$link\""] $body]
+    }
+
     # cut the deck's .end, which would hide the added lines, and end again after them
     regsub -line -nocase {^\.end\s*$} $body {} body
     set deck_file [file join $dir $name.sp]

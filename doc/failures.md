@@ -278,3 +278,15 @@ The first model bench wrote `coregrid.txt` into the project's root and then coul
 in its run folder. Cause: benches/cmdbench.tcl started ngspice in the command's own folder,
 which is the project's root, and `wrdata` writes relative to it. Fix: cmdbench.tcl starts
 ngspice in the run's folder (SIGNOFF_DIR), as signoff does for its own decks.
+
+## Command benches lost the FSM in a checkout path with capitals
+A `.ci/run` in a fresh clone under `mktemp -d` (a folder name with capitals) ended SIGNOFF FAIL
+on 2026-12-25: every run of hold and model printed "DONE did not rise", and two runs of ktemp
+and hold hung until the 30-minute time-out with both ngspice threads waiting in the Icarus shim.
+The earlier CI runs had used lowercase paths. Cause: cmdbench.tcl wrote the project's absolute
+path into `sim_args` of the d_cosim model, and ngspice lowercases a model's quoted parameters,
+so Icarus could not open the FSM's .vvp ("Unable to open input file") and the co-simulation
+started with no ports. The plain decks were not hit, because the sign-off tool links the file
+into each run's folder under a lowercase name. Fix: cmdbench.tcl does the same for every
+`sim_args` path of a deck it runs. hold at ff_1v98_85c, ktemp at tt_1v80_27c and model at
+tt_1v80_27c then gave the figures of the earlier CI runs from a clone under /tmp/CaseTest.
