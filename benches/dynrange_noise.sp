@@ -1,10 +1,10 @@
 * dynrange_noise: output noise of the analog path with the gates held in reset
 
 * The reset switches give the gates a DC path, so .noise has an operating point. The command
-* bench sets fnoise, the top of the band (the model's pole).
+* bench sets fband, the top of the signal band.
 .options sparse
 .param vcm = 0.9
-.csparam fnoise = {fnoise}
+.csparam fband = {fband}
 
 * supply, reference current, reset held, trim at the reset code with DONE high
 vsup vdd 0 {vdd}
@@ -34,9 +34,17 @@ cload vout 0 2p
 
 .control
 set num_threads=1
-noise v(vout, vref) vs1p dec 20 10 $&fnoise
+
+* integrate over the signal band
+noise v(vout, vref) vs1p dec 20 10 $&fband
 setplot noise2
-let noise_rms_uv = 1e6 * onoise_total
-print noise_rms_uv
+let noise_band_uv = 1e6 * onoise_total
+print noise_band_uv
+
+* integrate to 100 MHz, far past the pole, for the whole output noise
+noise v(vout, vref) vs1p dec 20 10 100meg
+setplot noise4
+let noise_total_uv = 1e6 * onoise_total
+print noise_total_uv
 .endc
 .end

@@ -49,11 +49,13 @@ cmdbench::main {
     list k_model_per_v $k_model k_circuit_per_v $k_circuit \
         k_error_pct [expr {100.0 * abs($k_model - $k_circuit) / abs($k_circuit)}] \
         c31_per_v3 [dict get $params c31] c13_per_v3 [dict get $params c13] \
+        c51_per_v5 [dict get $params c51] c33_per_v5 [dict get $params c33] \
         a10 [dict get $params a10] a01 [dict get $params a01] \
         vos_mv [expr {1e3 * $residual}] untrimmed_offset_mv [expr {1e3 * [dict get $fit untrimmed]}] \
         amp_gain [dict get $fit gain] fp_mhz [expr {1e-6 * [dict get $params fp]}] \
         swing_high_v [dict get $params vhigh] swing_low_v [dict get $params vlow] \
         fit_range_mv [expr {1e3 * [dict get $fit range]}] \
+        fit_range_v2_mv [expr {1e3 * [dict get $fit range_v2]}] \
         core_residual_mv [expr {1e3 * [dict get $fit core_residual]}] \
         sideband_mv [expr {1e3 * $sideband}] am_spur_khz [expr {1e-3 * $spur_f}] \
         am_spur_dbc [expr {20.0 * log10($spur / $sideband)}]

@@ -1,11 +1,14 @@
-* model_core: the core with its bias and DAC on a 9 x 9 grid of V1 and V2
+* model_core: the core with its bias and DAC on a grid of V1 and V2
 
-* Hold the gates in reset for 5 us at common mode, then step V1 through nine levels of 18 us
-* and V2 through the same nine levels of 2 us within each. A DC sweep cannot serve, because
-* the gates have no DC path once the reset is released.
-.param vcm = 0.9 fs = 0.2 tr = 5u
+* Hold the gates in reset for 5 us at common mode, then step V1 slowly and V2 quickly through
+* their levels, 2 us a point. A DC sweep cannot serve, because the gates have no DC path once
+* the reset is released. The command bench sets points and adds the level generators vg1 and
+* vg2 (nodes g1 and g2, delayed by tr).
+.param vcm = 0.9 tr = 5u dwell = 2u
 .csparam tr = {tr}
-.csparam tstop = {tr + 162u}
+.csparam dwell = {dwell}
+.csparam points = {points}
+.csparam tstop = {tr + points * dwell}
 
 * supply, reference current and the reset
 vsup vdd 0 {vdd}
@@ -16,16 +19,6 @@ vrstg rstg 0 pwl(0 {vdd} {tr - 10n} {vdd} {tr} 0)
 vt5 t5 0 {vdd}
 vt0 t0 0 0
 vdone done 0 {vdd}
-
-* the grid's two level generators
-vg1 g1 0 pwl(0 0 0.05u {-fs} 18u {-fs} 18.05u {-0.75*fs} 36u {-0.75*fs} 36.05u {-0.5*fs}
-+ 54u {-0.5*fs} 54.05u {-0.25*fs} 72u {-0.25*fs} 72.05u 0 90u 0 90.05u {0.25*fs}
-+ 108u {0.25*fs} 108.05u {0.5*fs} 126u {0.5*fs} 126.05u {0.75*fs} 144u {0.75*fs}
-+ 144.05u {fs} 170u {fs}) td={tr}
-vg2 g2 0 pwl(0 0 0.05u {-fs} 2u {-fs} 2.05u {-0.75*fs} 4u {-0.75*fs} 4.05u {-0.5*fs}
-+ 6u {-0.5*fs} 6.05u {-0.25*fs} 8u {-0.25*fs} 8.05u 0 10u 0 10.05u {0.25*fs}
-+ 12u {0.25*fs} 12.05u {0.5*fs} 14u {0.5*fs} 14.05u {0.75*fs} 16u {0.75*fs}
-+ 16.05u {fs} 17.95u {fs} 18u 0) td={tr} r=0
 
 * drive the core's inputs differentially about the common mode, through 1 kohm each
 vcm cm 0 {vcm}
@@ -51,12 +44,12 @@ tran 5n $&tstop 0 20n
 * average each point over its last 0.5 us
 let vd = v(outx) - v(outy)
 let vc = (v(outx) + v(outy)) / 2
-let v1 = vector(81)
-let v2 = vector(81)
-let vo = vector(81)
+let v1 = vector(points)
+let v2 = vector(points)
+let vo = vector(points)
 let i = 0
-while i lt 81
-  let t_end = tr + 2u * (i + 1) - 0.05u
+while i lt points
+  let t_end = tr + dwell * (i + 1) - 0.05u
   let t_start = t_end - 0.5u
   meas tran pv1 find v(g1) at=$&t_end
   meas tran pv2 find v(g2) at=$&t_end
@@ -68,14 +61,15 @@ while i lt 81
 end
 
 * print the outputs' common mode at the centre point for the amplifier's bench
-let t_end = tr + 2u * 41 - 0.05u
+let t_end = tr + dwell * (points + 1) / 2 - 0.05u
 let t_start = t_end - 0.5u
 meas tran core_cm avg vc from=$&t_start to=$&t_end
 print core_cm
 
 * write coregrid.txt (point v1 v2 vo, volts)
+let count = points
 setplot new
-let point = vector(81)
+let point = vector(tran1.count)
 let v1 = tran1.v1
 let v2 = tran1.v2
 let vo = tran1.vo

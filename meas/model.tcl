@@ -61,15 +61,37 @@ proc meas::lstsq {rows y} {
     return $c
 }
 
-# Fit out = a00 + a10*v1 + a01*v2 + a11*v1*v2 + a31*v1^3*v2 + a13*v1*v2^3 over the points.
-# Returns a dict of the six terms and the largest residual (the even terms the model omits
-# show there).
+# Fit out = a00 + a10*v1 + a01*v2 + a11*v1*v2 + a31*v1^3*v2 + a13*v1*v2^3 + a51*v1^5*v2
+# + a33*v1^3*v2^3 over the points. Returns a dict of the eight terms and the largest residual
+# (the even terms the model omits show there).
 proc meas::product_fit {v1 v2 out} {
-    set names {a00 a10 a01 a11 a31 a13}
+    if {[llength $v1] != [llength $v2] || [llength $v1] != [llength $out]} {
+        fail ROWS "product_fit: [llength $v1], [llength $v2] and [llength $out] values"
+    }
+    foreach value [concat $v1 $v2 $out] {
+        if {![is_finite $value]} {
+            fail VALUE "product_fit: '$value' is not a finite number"
+        }
+    }
+    set names {a00 a10 a01 a11 a31 a13 a51 a33}
     set rows [lmap x $v1 y $v2 {
-        list 1.0 $x $y [expr {$x * $y}] [expr {$x ** 3 * $y}] [expr {$x * $y ** 3}]
+        list 1.0 $x $y [expr {$x * $y}] [expr {$x ** 3 * $y}] [expr {$x * $y ** 3}] \
+            [expr {$x ** 5 * $y}] [expr {$x ** 3 * $y ** 3}]
     }]
-    set c [lstsq $rows $out]
+
+    # Scale each column to a largest magnitude of 1 before solving, because the fifth-power
+    # column is four decades below the first and the normal equations square that spread.
+    set scales {}
+    for {set j 0} {$j < [llength $names]} {incr j} {
+        set top 0.0
+        foreach r $rows {
+            set top [expr {max($top, abs([lindex $r $j]))}]
+        }
+        lappend scales [expr {$top > 0 ? $top : 1.0}]
+    }
+    set scaled [lmap r $rows {lmap b $r scale $scales {expr {$b / $scale}}}]
+    set c [lmap k [lstsq $scaled $out] scale $scales {expr {$k / $scale}}]
+
     set fit {}
     foreach name $names value $c {
         dict set fit $name $value
@@ -84,6 +106,22 @@ proc meas::product_fit {v1 v2 out} {
     }
     dict set fit max_residual $worst
     return $fit
+}
+
+# Amplitude where a rising figure crosses target between the points (a0, y0) below it and
+# (a1, y1) at or above it, interpolated in the logarithms of both, as suits a distortion
+# that grows as a power of the amplitude.
+proc meas::crossing {a0 y0 a1 y1 target} {
+    foreach value [list $a0 $y0 $a1 $y1 $target] {
+        if {![is_finite $value]} {
+            fail VALUE "crossing: '$value' is not a finite number"
+        }
+    }
+    if {!($a0 > 0 && $y0 > 0 && $y0 < $target && $y1 >= $target && $a1 > $a0)} {
+        fail VALUE "crossing: ($a0, $y0) and ($a1, $y1) do not bracket $target"
+    }
+    set fraction [expr {log($target / $y0) / log($y1 / $y0)}]
+    expr {$a0 * ($a1 / $a0) ** $fraction}
 }
 
 # Slope and intercept of a straight line through the points with |x| <= span.

@@ -12,6 +12,8 @@ module dtm_mult(v1p, v1n, v2p, v2n, vout, vref);
     (*type="instance"*) parameter real k = 10.0;
     (*type="instance"*) parameter real c31 = 0.0;
     (*type="instance"*) parameter real c13 = 0.0;
+    (*type="instance"*) parameter real c51 = 0.0;
+    (*type="instance"*) parameter real c33 = 0.0;
     (*type="instance"*) parameter real a10 = 0.0;
     (*type="instance"*) parameter real a01 = 0.0;
     (*type="instance"*) parameter real vos = 0.0;
@@ -41,6 +43,7 @@ module dtm_mult(v1p, v1n, v2p, v2n, vout, vref);
 
         // multiply
         ideal = k * v1 * v2 + c31 * pow(v1, 3) * v2 + c13 * v1 * pow(v2, 3)
+              + c51 * pow(v1, 5) * v2 + c33 * pow(v1, 3) * pow(v2, 3)
               + a10 * v1 + a01 * v2 + vos;
 
         // one pole, as a 1 S conductance with a capacitance of tau

@@ -3,13 +3,16 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $::T(meas) model.tcl]
 
-# Return the points of a 9 x 9 grid over +-200 mV with out from the given expression of a, b.
-proc grid_of {expression} {
+# Return the points of a grid over +-range1 in a and +-200 mV in b, 50 mV apart, with out from
+# the given expression of a, b.
+proc grid_of {expression {range1 0.2}} {
     set v1 {}
     set v2 {}
     set out {}
-    foreach a {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2} {
+    set n [expr {int(round($range1 / 0.05))}]
+    for {set i -$n} {$i <= $n} {incr i} {
         foreach b {-0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2} {
+            set a [expr {0.05 * $i}]
             lappend v1 $a
             lappend v2 $b
             lappend out [expr $expression]
@@ -18,14 +21,23 @@ proc grid_of {expression} {
     list $v1 $v2 $out
 }
 
-test model-fit-1.1 {product_fit finds the six terms of an exact surface} -body {
-    lassign [grid_of {0.001 + 0.01*$a - 0.02*$b - 0.9*$a*$b + 0.5*$a**3*$b - 0.3*$a*$b**3}] v1 v2 out
+test model-fit-1.1 {product_fit finds the eight terms of an exact surface, V1 to 600 mV} -body {
+    lassign [grid_of {0.001 + 0.01*$a - 0.02*$b - 0.9*$a*$b + 0.1*$a**3*$b + 0.1*$a*$b**3
+        + 0.17*$a**5*$b - 3.4*$a**3*$b**3} 0.6] v1 v2 out
     set fit [meas::product_fit $v1 $v2 $out]
     list [near [dict get $fit a00] 0.001 1e-12] [near [dict get $fit a10] 0.01 1e-12] \
         [near [dict get $fit a01] -0.02 1e-12] [near [dict get $fit a11] -0.9 1e-10] \
-        [near [dict get $fit a31] 0.5 1e-9] [near [dict get $fit a13] -0.3 1e-9] \
+        [near [dict get $fit a31] 0.1 1e-9] [near [dict get $fit a13] 0.1 1e-9] \
+        [near [dict get $fit a51] 0.17 1e-8] [near [dict get $fit a33] -3.4 1e-8] \
         [expr {[dict get $fit max_residual] < 1e-12}]
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test model-fit-1.4 {the fifth-power term is not taken for a doubled cubic} -body {
+    lassign [grid_of {-0.9*$a*$b + 0.3*$a**5*$b} 0.6] v1 v2 out
+    set fit [meas::product_fit $v1 $v2 $out]
+    list [near [dict get $fit a51] 0.3 1e-8] [near [dict get $fit a31] 0 1e-9] \
+        [near [dict get $fit a11] -0.9 1e-10]
+} -result {1 1 1}
 
 test model-fit-1.2 {even terms leave the odd terms alone and show in the residual} -body {
     lassign [grid_of {-0.9*$a*$b + 0.05*$a*$a + 0.02*$a*$a*$b*$b}] v1 v2 out
@@ -37,6 +49,36 @@ test model-fit-1.2 {even terms leave the odd terms alone and show in the residua
 test model-fit-1.3 {too few points for the basis is an error} -body {
     errcode {meas::product_fit {0.1 0.2} {0.1 0.2} {0.01 0.04}}
 } -result {MEAS ROWS}
+
+test model-fit-1.5 {a NaN among the outputs is an error} -body {
+    lassign [grid_of {-0.9*$a*$b}] v1 v2 out
+    lset out 10 NaN
+    errcode {meas::product_fit $v1 $v2 $out}
+} -result {MEAS VALUE}
+
+test model-fit-1.6 {an output missing from the grid is an error} -body {
+    lassign [grid_of {-0.9*$a*$b}] v1 v2 out
+    errcode {meas::product_fit $v1 $v2 [lrange $out 1 end]}
+} -result {MEAS ROWS}
+
+test model-crossing-1.1 {crossing of a THD that grows as the square of the amplitude} -body {
+    # 0.25 % at 100 mV and 4 % at 400 mV: the 1 % point is at exactly 200 mV
+    near [meas::crossing 0.1 0.25 0.4 4.0 1.0] 0.2 1e-12
+} -result 1
+
+test model-crossing-1.2 {crossing at the upper point itself, and a steep clip inside a bracket} -body {
+    list [near [meas::crossing 0.43 0.8 0.45 1.0 1.0] 0.45 1e-12] \
+        [expr {[meas::crossing 0.4406 0.816 0.4453 1.06 1.0] > 0.4406}] \
+        [expr {[meas::crossing 0.4406 0.816 0.4453 1.06 1.0] < 0.4453}]
+} -result {1 1 1}
+
+test model-crossing-1.3 {points that do not bracket the target are an error} -body {
+    errcode {meas::crossing 0.1 0.2 0.2 0.5 1.0}
+} -result {MEAS VALUE}
+
+test model-crossing-1.4 {a missing figure is an error} -body {
+    errcode {meas::crossing 0.1 {} 0.2 2.0 1.0}
+} -result {MEAS VALUE}
 
 test model-line-1.1 {line_fit takes only the points within the span} -body {
     set x {-0.3 -0.02 -0.01 0 0.01 0.02 0.3}
