@@ -186,8 +186,8 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
 | fsm (command, no corners) | tb/dtm_cal_tb.sv in Icarus: the FSM around a model of the analog path (offset, trim LSB of 4.92, 4.70 and 5.21 mV for the three sign-off corners, Q = VOUT > VREF), 2673 calibrations over every trip point, every half-LSB tie and 400 fixed-seed offsets a corner within ±250 mV, then a recalibration, a reset mid-search and a stopped clock; tb/dtm_cal_reset_tb.sv: two FSMs with the clock held low and high while RST_N and Q are unknown, then RST_N low | failures (final code not the nearest, DONE early or late, sequence and hold checks), reset_x_outputs (unknown outputs before any clock edge and one cycle later), runs |
 | flow (command, no corners) | flow/flow.tcl: the stock OpenROAD flow (`$FLOW_HOME`) on flow/config.mk and flow/constraint.sdc, slow and fast libraries (ss 100 °C 1.60 V, ff −40 °C 1.95 V), 1 MHz clock, 200 ns input and output delays, ±5 % derate | setup_slack_ns and hold_slack_ns (worst over both corners), route_violations (last detailed-route iteration) |
-| model (command) | the Verilog-A model fitted from the blocks (core, bias and DAC on a 9 × 9 grid; amplifier and divider by DC sweep and AC), against the whole circuit on the four full-scale points; the model with a 200 kHz carrier on V1 and 10 kHz modulation on V2 | k_model_per_v, k_circuit_per_v, k_error_pct, the model's parameters, am_spur_dbc (doc/model.md) |
-| dynrange (command) | .noise of the analog path with the reset held, up to the model's pole, then the model's THD against V1's amplitude within the fitted range, V2 = 200 mV | noise_rms_uv, top_amplitude_mv, top_by_thd, top_by_range, top_by_swing, dr_db |
+| model (command) | the Verilog-A model fitted from the blocks (core, bias and DAC on a 25 × 9 grid, V1 over ±600 mV and V2 over ±200 mV; amplifier and divider by DC sweep and AC), against the whole circuit on the four full-scale points; the model with a 200 kHz carrier on V1 and 10 kHz modulation on V2 | k_model_per_v, k_circuit_per_v, k_error_pct (0.33–0.44 % at the three corners), the model's parameters, fit_range_mv, fit_range_v2_mv, am_spur_dbc (doc/model.md; `signoff sim signoff/multiplier.toml model --corner CORNER`, extracted core) |
+| dynrange (command) | .noise of the analog path with the reset held, from 10 Hz to 1.5 MHz (the signal bandwidth from V1 to the output; noise above it is out of the signal's band and is filtered by the stage that uses it) and to 100 MHz, then the model's THD against V1's amplitude within the fitted ±600 mV, V2 = 200 mV, to the 1 % point | noise_band_mhz, noise_rms_uv (in the band), noise_total_uv, top_amplitude_mv, thd_unclipped_pct, top_by_thd, top_by_range, top_by_swing, dr_db (52.8 dB at tt_1v80_27c, top 444 mV set by the swing), dr_total_db (48.7 dB) (`signoff sim signoff/multiplier.toml dynrange --corner tt_1v80_27c`, noise on the extracted core, THD from the model) |
 | core_thd | dtm_core alone with dtm_bias, inputs through 1 kΩ, reset after a supply ramp, OUTX and OUTY loaded by the amplifier's input pair; 100 mV-peak 10 kHz sine on V1, V2 = 200 mV | thd_pct (configuration signoff/dtm_core.toml, on the extracted core) |
 
 Characterisation outside CI uses the configurations in `char/`, each driven by one make target

@@ -151,26 +151,34 @@ Layout of dtm_core (`make layout-png`):
 The Verilog-A model `model/dtm_mult.va` (Behavioural model) stands for the calibrated
 multiplier in a system simulation:
 
-    VOUT − VREF = K·v1·v2 + c31·v1³·v2 + c13·v1·v2³ + a10·v1 + a01·v2 + vos
+    VOUT − VREF = K·v1·v2 + c31·v1³·v2 + c13·v1·v2³ + c51·v1⁵·v2 + c33·v1³·v2³
+                  + a10·v1 + a01·v2 + vos
 
 through one pole fp and a smooth clip at the amplifier's measured swing. Its parameters are
-fitted at each corner from block simulations by the command bench `model`. It holds K, the two
-cubic terms, the nominal linear feedthrough a10 and a01, the residual offset, the pole and the
-swing. It holds no common mode, supply, temperature, noise, calibration or mismatch, so the
-feedthrough of a given part (below) is larger than the model's.
+fitted at each corner from block simulations by the command bench `model`, over V1 ±600 mV and
+V2 ±200 mV, and the model must not be driven outside those ranges. It holds K, the odd-odd
+terms to fifth order, the nominal linear feedthrough a10 and a01, the residual offset, the pole
+and the swing. It holds no common mode, supply, temperature, noise, calibration or mismatch, so
+the feedthrough of a given part (below) is larger than the model's.
 
 | Figure | tt_1v80_27c | ss_1v62_0c | ff_1v98_85c | Run and view |
 |---|---|---|---|---|
-| K error of the model against the transistors | 0.42 % | 0.52 % | 0.40 % | `signoff sim signoff/multiplier.toml model`, extracted core |
+| K error of the model against the transistors | 0.38 % | 0.44 % | 0.33 % | `signoff sim signoff/multiplier.toml model`, extracted core |
 | Closed-loop pole fp | 3.56 MHz | 2.58 MHz | 3.82 MHz | same run, amplifier and divider on the schematic |
 | Output swing about VREF | +0.856, −0.889 V | +0.776, −0.802 V | +0.930, −0.969 V | same run |
-| Largest AM spur, 200 kHz carrier on V1 with 10 kHz on V2 | −43.9 dBc | −44.9 dBc | −42.7 dBc | same run, model |
-| Output noise to fp, reset held | 1.95 mV rms | 1.64 mV rms | 2.36 mV rms | `signoff sim signoff/multiplier.toml dynrange`, .noise on the extracted core |
-| Dynamic range at the top amplitude (±200 mV, the fitted range) | 43.2 dB | 44.7 dB | 41.4 dB | same run, model THD |
+| Largest AM spur, 200 kHz carrier on V1 with 10 kHz on V2 | −43.7 dBc | −45.0 dBc | −42.6 dBc | same run, model |
+| Output noise, 10 Hz to 1.5 MHz, reset held | 1.42 mV rms | 1.41 mV rms | 1.64 mV rms | `signoff sim signoff/multiplier.toml dynrange`, .noise on the extracted core |
+| Output noise, 10 Hz to 100 MHz, reset held | 2.28 mV rms | 2.10 mV rms | 2.65 mV rms | same run |
+| V1 at 1 % THD, V2 = 200 mV | 444 mV | 398 mV | 487 mV | same run, model |
+| Dynamic range at 1 % THD, 1.5 MHz band | 52.8 dB | 51.9 dB | 52.1 dB | same run, model THD |
+| Dynamic range at 1 % THD, noise to 100 MHz | 48.7 dB | 48.5 dB | 48.0 dB | same run, model THD |
 
 Note that the noise of this clocked circuit is an estimate from `.noise` with the reset switches
-on. The dynamic range is limited by the fitted range of ±200 mV, where the model's THD is at
-most 0.12 %, and not by distortion; the stretch target of 50 dB is not met.
+on. The dynamic range is stated over the 1.5 MHz signal band, and the stretch target of 50 dB
+is met there. If you use VOUT with no filter, take the second figure, which misses 50 dB. The
+1 % point is set by the output swing at tt_1v80_27c and ss_1v62_0c, and by the curvature of the
+transfer at ff_1v98_85c. On transistors the 1 % point at tt_1v80_27c is 440 mV (`signoff sim
+char/datasheet.toml thdamp --corner tt_1v80_27c --at amp=0.42,0.444,0.46,0.48`, extracted core).
 
 On transistors, over ten fixed-seed samples at tt_1v80_27c, the carrier feeds through at
 −39.1 dBc on average (worst −30.3 dBc) and the modulation at −36.4 dBc (worst −31.6 dBc),

@@ -290,3 +290,32 @@ started with no ports. The plain decks were not hit, because the sign-off tool l
 into each run's folder under a lowercase name. Fix: cmdbench.tcl does the same for every
 `sim_args` path of a deck it runs. hold at ff_1v98_85c, ktemp at tt_1v80_27c and model at
 tt_1v80_27c then gave the figures of the earlier CI runs from a clone under /tmp/CaseTest.
+
+## dynrange bench: the top amplitude held at the fitted range
+The stretch row dynamic_range stood at 43.2 dB at tt_1v80_27c (CI run of 2026-12-25): the top
+amplitude was capped at the model's fitted ±200 mV, where the model's THD was 0.0014 %, and the
+output noise was integrated to the pole fp (1.95 mV rms). Cause: the model was fitted on the
+full-scale grid only, and the sweep must not extrapolate the fit, so it could not reach the 1 %
+point. Fix: the core's grid runs V1 to ±600 mV with V2 to ±200 mV, past the output's swing, and
+the sweep finds the 1 % point inside it (444 mV at tt_1v80_27c, set by the swing). The noise
+is integrated over the 1.5 MHz signal band, and the bench prints the noise to 100 MHz as well
+(`signoff sim signoff/multiplier.toml dynrange --corner tt_1v80_27c`, extracted core, model THD:
+52.8 dB in the band, 48.7 dB to 100 MHz).
+
+## model fit: the amplifier's gain fitted into its clip
+The first dynrange run on the wide grid put the top amplitude at 466 mV at tt_1v80_27c, above the
+amplitude at which the output reaches its swing. Cause: the amplifier's gain was the straight
+line over the core's whole output span, which on the wide grid (±106 mV) runs past the
+amplifier's swing, so the slope fell from −11.22 to −10.12 and the model's K with it. Fix: the
+line is fitted over the core's span at the full-scale points only (±36 mV), and the swing is
+left to the model's clip.
+
+## model fit: a cubic over ±600 mV
+The six-term fit of the core's grid (a00, a10, a01, a11, a31, a13) taken over V1 ±600 mV moved
+a13 from −0.0008 to −0.71 and the fitted product at the four full-scale points by 1.2 % against
+the fit over ±200 mV, with a largest residual of 0.62 mV at the core's output (the wide grid of
+tt_1v80_27c, fitted again by hand). Cause: the core's K bends by about 1 % over V1, which a
+v1³·v2 term alone cannot follow. Fix: the fit adds v1⁵·v2 and v1³·v2³, and the model gains c51
+and c33. The product at the four points then agrees with the ±200 mV fit to 0.03 %, the residual
+is 0.19 mV, and k_error_pct is 0.33–0.44 % at the three corners (`signoff sim
+signoff/multiplier.toml model --corner CORNER`, extracted core).

@@ -3,7 +3,7 @@
 The Verilog-A model `model/dtm_mult.va` stands for the calibrated multiplier in a system
 simulation. It is continuous time only and reads
 
-    y    = K·v1·v2 + c31·v1³·v2 + c13·v1·v2³ + a10·v1 + a01·v2 + vos
+    y    = K·v1·v2 + c31·v1³·v2 + c13·v1·v2³ + c51·v1⁵·v2 + c33·v1³·v2³ + a10·v1 + a01·v2 + vos
     yp   = y / (1 + s/(2π·fp))
     VOUT − VREF = yp − knee·softplus((yp − vhigh)/knee) + knee·softplus((vlow − yp)/knee)
 
@@ -22,6 +22,7 @@ identity, and beyond the swing it holds the output at vhigh or vlow.
 |---|---|---|
 | k | 1/V | gain K of the product |
 | c31, c13 | 1/V³ | cubic terms in v1³·v2 and v1·v2³ |
+| c51, c33 | 1/V⁵ | fifth-order terms in v1⁵·v2 and v1³·v2³ |
 | a10, a01 | V/V | linear feedthrough of V1 and V2 |
 | vos | V | residual offset after calibration |
 | fp | Hz | the amplifier's closed-loop pole |
@@ -37,12 +38,13 @@ Every parameter is an instance parameter, so the fitted values are written on th
 and instantiate it as
 
     .model dtm_model dtm_mult
-    n1 v1p v1n v2p v2n vout vref dtm_model k=9.889 c31=0.0143 c13=0.0117 a10=0.00635
-    + a01=-0.00072 vos=-9.3e-05 fp=3.56e6 vhigh=0.856 vlow=-0.889
+    n1 v1p v1n v2p v2n vout vref dtm_model k=9.941 c31=-1.244 c13=-1.525 c51=-1.626
+    + c33=40.59 a10=0.00644 a01=-0.000463 vos=-9.3e-05 fp=3.56e6 vhigh=0.856 vlow=-0.889
 
 The values above are those fitted at tt_1v80_27c. The model holds no common mode, input current,
 supply, temperature, noise or calibration: the inputs must stay within the common-mode window of
-the circuit, and VOUT is valid after DONE.
+the circuit and within the fitted ranges (V1 ±600 mV, V2 ±200 mV), and VOUT is valid after
+DONE. The polynomial is never valid outside those ranges.
 
 ## Fit
 
@@ -52,24 +54,32 @@ from their schematics).
 
 1. dtm_bias, dtm_core and dtm_dac (trim at the reset code 100000, DONE high) are wired as in
    dtm_top. The gates are held in reset for 5 µs at common mode, and V1 and V2 then step through a
-   9 × 9 grid over ±200 mV, 2 µs a point. A DC sweep cannot be used because the released gates
-   have no DC path. The core's differential output OUTX − OUTY is fitted with
-   a00 + a10·v1 + a01·v2 + a11·v1·v2 + a31·v1³·v2 + a13·v1·v2³ by least squares.
+   25 × 9 grid, 2 µs a point: V1 over ±600 mV and V2 over ±200 mV, both in 50 mV steps. V1 runs
+   past the output's swing (reached near 430 mV at tt_1v80_27c with V2 at 200 mV), so that the
+   dynamic-range bench finds its 1 % THD point inside the fit. A DC sweep cannot be used because
+   the released gates have no DC path. The core's differential output OUTX − OUTY is fitted
+   with a00 + a10·v1 + a01·v2 + a11·v1·v2 + a31·v1³·v2 + a13·v1·v2³ + a51·v1⁵·v2 + a33·v1³·v2³
+   by least squares.
 2. dtm_ota and dtm_rnet with dtm_bias and a 2 pF load are driven at OUTX and OUTY about the
    core's output common mode. A DC sweep of ±300 mV gives the closed-loop gain A (a straight
-   line over the core's output span) and the swing (the extremes of VOUT − VREF). An AC run
-   gives fp, the −3 dB frequency.
-3. K = A·a11, c31 = A·a31, c13 = A·a13, a10 = A·a10, a01 = A·a01. The whole circuit then runs the
-   four full-scale points (±200 mV, ±200 mV) with the FSM calibrating first, and the mean of its
-   four outputs is the model's vos. The blocks alone carry the untrimmed offset, which the
+   line over the core's output span at the full-scale points, ±200 mV on both inputs) and the
+   swing (the extremes of VOUT − VREF). An AC run gives fp, the −3 dB frequency.
+3. K = A·a11, c31 = A·a31, c13 = A·a13, c51 = A·a51, c33 = A·a33, a10 = A·a10, a01 = A·a01.
+   The whole circuit then runs the four full-scale points (±200 mV, ±200 mV) with the FSM
+   calibrating first, and the mean of its four outputs is the model's vos. The blocks alone carry the untrimmed offset, which the
    calibration removes, so vos is taken from the calibrated circuit.
 4. The model runs the same four points, and the bench prints `k_error_pct`, the difference of the
    two K as a percentage of the transistors' K. It then runs a 200 mV-peak 200 kHz carrier on V1
    with a 200 mV-peak 10 kHz modulation on V2 and prints `am_spur_dbc`, the largest tone other
    than the two sidebands and DC, against the larger sideband.
 
-Note that the fitted terms are the odd-odd terms only. The 9 × 9 grid is symmetric, so the even
+Note that the fitted terms are the odd-odd terms only. The grid is symmetric, so the even
 terms that the model omits leave the fitted ones unchanged and show in the fit's residual.
+The fifth-order terms are needed because the six terms of a cubic fit over ±600 mV bend K at
+the full-scale points by 1.2 % (Design failures met, "model fit: a cubic over ±600 mV").
+Because V2 spans only ±200 mV, c13 and c33 are not well separated, and only the combination
+c13 + c33·v1² is meaningful. K itself is the slope at the origin, so it lies 0.3 to 1.3 % above
+the model's K at the four full-scale points.
 
 ## Figures
 
@@ -77,14 +87,15 @@ From `signoff sim signoff/multiplier.toml model --corner CORNER --samples 0 -j 1
 extracted and the other blocks schematic. K (transistors) is from the whole circuit, every other
 column from the model or its fit.
 
-| Corner | K, model (1/V) | K, transistors (1/V) | k_error_pct | c31 (1/V³) | c13 (1/V³) | a10 (mV/V) | A | fp (MHz) | Swing (V) | am_spur_dbc |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 9.889 | 9.931 | 0.42 | 0.014 | 0.012 | 6.4 | −11.22 | 3.56 | +0.856, −0.889 | −43.9 |
-| ss_1v62_0c | 9.973 | 10.03 | 0.52 | −0.221 | −0.224 | 5.7 | −11.39 | 2.58 | +0.776, −0.802 | −44.9 |
-| ff_1v98_85c | 9.787 | 9.827 | 0.40 | −1.171 | −1.177 | 7.2 | −11.11 | 3.82 | +0.930, −0.969 | −42.7 |
+| Corner | k (1/V) | K, model (1/V) | K, transistors (1/V) | k_error_pct | c31 (1/V³) | c13 (1/V³) | c51 (1/V⁵) | c33 (1/V⁵) | a10 (mV/V) | A | fp (MHz) | Swing (V) | am_spur_dbc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 9.941 | 9.893 | 9.931 | 0.38 | −1.24 | −1.52 | −1.63 | 40.6 | 6.4 | −11.22 | 3.56 | +0.856, −0.889 | −43.7 |
+| ss_1v62_0c | 10.01 | 9.980 | 10.03 | 0.44 | −0.90 | −0.80 | −4.18 | 28.4 | 5.6 | −11.39 | 2.58 | +0.776, −0.802 | −45.0 |
+| ff_1v98_85c | 9.917 | 9.794 | 9.827 | 0.33 | −2.30 | −2.18 | −0.54 | 36.1 | 7.3 | −11.11 | 3.82 | +0.930, −0.969 | −42.6 |
 
 The limit on `k_error_pct` is 5 % at each corner. The largest residual of the core's fit is
-17 to 22 µV at the core's output, about 0.2 mV at VOUT. At every corner the largest spur of the
+0.11 to 0.19 mV at the core's output (1.2 to 2.2 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
+on both inputs it is 16 to 24 µV, about 0.25 mV at VOUT. At every corner the largest spur of the
 model is the carrier at 200 kHz, from a10. a10 is not zero on the nominal circuit, because the
 extracted core's wiring is not symmetric between the two halves.
 
@@ -93,33 +104,53 @@ extracted core's wiring is not symmetric between the two halves.
 The command bench `dynrange` fits the model as above, then takes the output noise from `.noise`
 on dtm_bias, dtm_core, dtm_dac, dtm_ota and dtm_rnet with the reset held. The reset switches give
 the gates a DC path, and the reset's kT/C, frozen when the switches open, is trimmed with the
-offset. The noise is integrated from 10 Hz to fp. Note that the noise of this clocked circuit is
-an estimate from `.noise`.
+offset. Note that the noise of this clocked circuit is an estimate from `.noise`.
 
-The model's THD is then swept with V2 held at 200 mV and a 10 kHz sine on V1 in eight steps up
-to the fitted range. The top amplitude is the lowest of three limits: the 1 % THD point, the
-fitted range (±200 mV, so the cubic fit is never extrapolated) and the output swing. The bench
-prints which of them set it (`top_by_thd`, `top_by_range`, `top_by_swing`) and `dr_db`, the
-output's rms at the top amplitude against the noise's rms.
+The noise is integrated from 10 Hz to 1.5 MHz, the signal bandwidth that the bandwidth row
+guarantees from V1 to the output. A dynamic range is stated over the band that the signal
+occupies, and a stage that uses the multiplier's output up to 1.5 MHz filters what lies above
+it. The pole fp is not used as the band, because it is a property of the amplifier's loop
+and not of the signal, and it moves from 2.6 to 3.8 MHz over the corners. The bench also
+integrates to 100 MHz, well past the pole, and prints `noise_total_uv` and `dr_total_db`.
+Those are the figures for a load that does not filter VOUT. They integrate the computed
+spectrum rather than assume a one-pole noise bandwidth of π/2·fp (5.6 MHz at tt_1v80_27c).
 
-| Corner | Noise to fp (mV rms) | Top amplitude (mV) | Set by | THD at the top (%) | dr_db |
-|---|---|---|---|---|---|
-| tt_1v80_27c | 1.95 | 200 | fitted range | 0.0015 | 43.2 |
-| ss_1v62_0c | 1.64 | 200 | fitted range | 0.022 | 44.7 |
-| ff_1v98_85c | 2.36 | 200 | fitted range | 0.12 | 41.4 |
+The model's THD is then swept with V2 held at 200 mV and a 10 kHz sine on V1, in eight steps up
+to the fitted range of ±600 mV. The first step at or above 1 % and the one below it bracket the
+1 % point, and the bracket is halved five times (2.3 mV wide at the end) and interpolated in
+log THD against log amplitude. The sweep never leaves the fitted range, and where the THD stays
+under 1 % up to the range's end, the top amplitude is the range's end. The bench then runs the
+top amplitude without the model's clip. If the THD there is under half of 1 %, the swing set the
+top amplitude, otherwise the curvature of the transfer set it. It prints which limit set it
+(`top_by_thd`, `top_by_range`, `top_by_swing`), `noise_band_mhz` and `dr_db`, the output's rms at
+the top amplitude against the noise's rms in the band.
+
+| Corner | Noise to 1.5 MHz (mV rms) | Noise to 100 MHz (mV rms) | Top amplitude (mV) | Set by | THD without the clip (%) | dr_db | dr_total_db |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 1.42 | 2.28 | 444 | output swing | 0.041 | 52.8 | 48.7 |
+| ss_1v62_0c | 1.41 | 2.10 | 398 | output swing | 0.24 | 51.9 | 48.5 |
+| ff_1v98_85c | 1.64 | 2.65 | 487 | curvature (1 % THD point) | 0.62 | 52.1 | 48.0 |
 
 From `signoff sim signoff/multiplier.toml dynrange --corner CORNER --samples 0 -j 1`, noise on
 the extracted core with the other blocks schematic, THD from the model. The stretch row
-(50 dB at tt_1v80_27c) is not met. The noise is nearly white up to fp: the same noise deck of
-the tt_1v80_27c run, rerun by hand with the band starting at 100 kHz, gives 1.86 mV rms of the
-1.95 mV. A lower noise therefore needs more current in the core or a lower pole.
+(50 dB at tt_1v80_27c) is met in the signal band. With no filter after VOUT it is not, at
+48.7 dB. The noise is nearly white up to fp: with the band taken to fp, as the bench did
+before, the CI run of 2026-12-25 gave 1.95 mV rms at tt_1v80_27c, and the same deck rerun by
+hand from 100 kHz gave 1.86 mV. A lower noise therefore needs more current in the core or a
+lower pole.
+
+The whole circuit confirms the model's 1 % point. `signoff sim char/datasheet.toml thdamp
+--corner tt_1v80_27c --samples 0 --at amp=0.42,0.444,0.46,0.48 -j 2` (extracted core) gives a
+THD of 0.43 %, 1.17 %, 2.20 % and 3.80 %, so the transistors reach 1 % at 440 mV (interpolated)
+against the model's 444 mV. Their output at 444 mV is 876 mV peak, against 877 mV from the model. The
+dynamic range at the transistors' own 1 % point is 52.7 dB with the same noise.
 
 The poly resistors of the divider do make noise in this kit's models: `.noise` on dtm_rnet alone
 (driven at VOUT, output at TAP) gives 26 nV/√Hz at 10 kHz at tt_1v80_27c, schematic.
 
 ## Feedthrough over mismatch
 
-The model's a10 and a01 are fitted on the nominal circuit, so its spur (−43.9 dBc at tt) is the
+The model's a10 and a01 are fitted on the nominal circuit, so its spur (−43.7 dBc at tt) is the
 nominal carrier leak. Squarer mismatch makes the real leaks larger. Over ten fixed-seed mismatch
 samples of the whole circuit at tt_1v80_27c, the carrier feedthrough is −39.1 dBc on average
 with a worst sample at −30.3 dBc, and the modulation feedthrough is −36.4 dBc on average with
@@ -131,7 +162,7 @@ feedthrough over mismatch", written by `make feedthrough` (outside CI, about 3 m
 
 | Effect | In the model |
 |---|---|
-| K, the v1³·v2 and v1·v2³ terms | yes, fitted at each corner over ±200 mV |
+| K, the v1³·v2, v1·v2³, v1⁵·v2 and v1³·v2³ terms | yes, fitted at each corner over V1 ±600 mV and V2 ±200 mV |
 | Linear feedthrough a10, a01 | yes, nominal only |
 | Residual offset after calibration | yes, nominal only |
 | Even terms (v1², v2², v1²·v2², ...) | no, the fit's largest residual is about 0.25 mV at VOUT |
