@@ -19,8 +19,8 @@ namespace eval modelfit {
     variable edge 50e-9
 }
 
-# A PWL source that holds each level for hold seconds with 50 ns edges, the whole list
-# repeats times over, and starts after the deck's tr.
+# Return the lines of a PWL source that holds each level for hold seconds, with 50 ns edges,
+# plays the list of levels repeats times, and starts after the deck's tr.
 proc modelfit::staircase {name node levels hold repeats} {
     variable edge
     set points [list 0 0]
