@@ -88,9 +88,15 @@ check-demo-tools:
 	  fi; }
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot, not installed" >&2; exit 1; }
 
+# Give the demo's tools a HOME of their own where HOME is empty or not writable, as .ci/run
+# does: gnuplot crashes on an empty HOME, and xschem keeps a folder there.
+DEMO_HOME := $(if $(shell test -n "$$HOME" -a -w "$$HOME" && echo yes),$(HOME),$(CURDIR)/build/demo/home)
+
 # run the whole circuit at typical: K, the offsets before and after trim, DONE's cycle and
 # build/demo/startup.png
+demo: export HOME := $(DEMO_HOME)
 demo: netlist cosim model layout check-demo-tools
+	@mkdir -p "$$HOME"
 	signoff sim -j 1 signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
 	signoff sim -j 1 signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
