@@ -17,7 +17,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
         fsm flow crossings headroom mismatch mismatch-startup mismatch-hold common-mode feedthrough \
-        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves
+        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves supply
 all: netlist cosim model
 
 # check the tools and the kit
@@ -233,6 +233,13 @@ feedthrough: netlist cosim model layout
 	@mkdir -p build/feedthrough
 	$(call keep_printout,$(FT_COMMAND),build/feedthrough/run,build/feedthrough/feedthrough)
 	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" doc/feedthrough.md
+
+# the power bench's supply current, device by device, summed by block
+supply: netlist cosim model layout
+	signoff validate char/supply.toml
+	@mkdir -p build/supply
+	$(call keep_printout,signoff sim char/supply.toml supply --corner tt_1v80_27c --samples 0 -j 1,build/supply/run,build/supply/supply)
+	tclsh char/supply.tcl build/supply doc/supply.md doc/datasheet.md
 
 clean:
 	rm -rf build spec

@@ -290,3 +290,18 @@ started with no ports. The plain decks were not hit, because the sign-off tool l
 into each run's folder under a lowercase name. Fix: cmdbench.tcl does the same for every
 `sim_args` path of a deck it runs. hold at ff_1v98_85c, ktemp at tt_1v80_27c and model at
 tt_1v80_27c then gave the figures of the earlier CI runs from a clone under /tmp/CaseTest.
+
+## Supply bench: device vectors with brackets were not found
+The first supply bench could not average the devices of dtm_bias named from xschem buses
+(`XMND[26]`): ngspice read `@m.xdut.xbias.xmnd[26].msky130_fd_pr__nfet_01v8[id]` as an index
+into a vector and stopped with "no such device or model name". Fix: benches/supply.tcl includes
+a copy of the netlist in which every instance name has its brackets replaced by underscores, and
+names the vectors after that copy.
+
+## Supply bench: the kit cells' currents had the wrong sign
+The first sum of the devices on VDD (`signoff sim char/supply.toml supply --corner tt_1v80_27c`,
+extracted core) took ngspice's id as the current into the drain, with the pMOS sign flipped. The
+analog leaves came out right, but the kit's buffers, whose pull-ups have the drain on VPWR, gave
+negative leakage currents. Cause: ngspice's id of BSIM4 is the channel current from the higher of
+drain and source to the lower, for either type. Fix: each device's current takes the sign of its
+vds, and the sum then agrees with the power bench's total to 0.1 nA.
