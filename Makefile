@@ -17,7 +17,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
         fsm flow crossings headroom mismatch mismatch-startup mismatch-hold common-mode feedthrough \
-        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves supply
+        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves supply iref
 all: netlist cosim model
 
 # check the tools and the kit
@@ -240,6 +240,20 @@ supply: netlist cosim model layout
 	@mkdir -p build/supply
 	$(call keep_printout,signoff sim char/supply.toml supply --corner tt_1v80_27c --samples 0 -j 1,build/supply/run,build/supply/supply)
 	tclsh char/supply.tcl build/supply doc/supply.md doc/datasheet.md
+
+# K, the trimmed offset, the bandwidth and the power at three reference currents
+IREF_CURRENTS := 0.8e-6,1e-6,1.2e-6
+IREF_CORNERS  := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
+IREF_RUN      = $(call keep_printout,signoff sim $(MAIN_CONFIG) $(1) --samples 0 -j $(PARALLEL) \
+	  --at iref_current=$(IREF_CURRENTS) $(2),build/iref/$(1),build/iref/$(1))
+
+iref: netlist cosim model layout
+	@mkdir -p build/iref
+	$(call IREF_RUN,multiply,--corner $(IREF_CORNERS))
+	$(call IREF_RUN,startup,--corner $(IREF_CORNERS))
+	$(call IREF_RUN,bandwidth,--corner ss_1v62_0c --at temp=85)
+	$(call IREF_RUN,power,--corner $(IREF_CORNERS))
+	tclsh char/iref.tcl build/iref "$(IREF_CURRENTS)" doc/iref.md doc/datasheet.md
 
 clean:
 	rm -rf build spec

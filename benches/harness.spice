@@ -8,7 +8,10 @@ vsup vsup 0 pwl(0 0 10u {vdd})
 rsup vsup vdd 1
 
 * reference current from the SoC, ramped with the supply, 100 Mohm source
-iref 0 irefs pwl(0 0 10u 1u)
+* A plain deck's run can set iref_current (signoff sim --at iref_current=...), because the
+* tool's .param comes after the deck and the last one wins.
+.param iref_current = 1u
+iref 0 irefs pwl(0 0 10u {iref_current})
 rirefs irefs 0 100meg
 rireff irefs iref 1k
 

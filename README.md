@@ -202,6 +202,7 @@ that writes its table into a document of `doc/`:
 | `make feedthrough` | feedthrough (the whole circuit with a 200 kHz carrier on V1 and 10 kHz modulation on V2) at tt_1v80_27c over ten fixed-seed samples | doc/feedthrough.md |
 | `make datasheet` | equilibrium (operating point at leakage equilibrium, gates' time constant), longhold (recalibration interval and strong inversion at 27, 50 and 85 °C), psrr, and the curves' runs (linearity, bandwidth, startup, thdamp) | doc/characterisation.md and the datasheet's PNGs |
 | `make supply` | supply (the power bench with the current of every device on a leaf's VDD port saved) at tt_1v80_27c | doc/supply.md and the datasheet's supply-current table |
+| `make iref` | multiply, startup and power at IREF of 0.8, 1.0 and 1.2 µA at three corners (`--at iref_current=...`), and bandwidth at ss_1v62_0c, 85 °C | doc/iref.md and two rows of the datasheet's characterisation table |
 | `make layout-png` | draws the core and writes its picture | doc/dtm_core_layout.png |
 
 ## Measurement commands
