@@ -36,8 +36,10 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        k_corners). startup's search runs at three corners and over ten mismatch samples.
      - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.93 /V at tt.
        Trimmed offset within 3.6 mV over the samples. The FSM bench checks the nearest code
-       for offsets of both signs (``make fsm``: 0 failures); a copy with Q inverted, tried
-       once by hand and not kept as a planted fault, gave 2577 failures.
+       for offsets of both signs (``make fsm``: 0 failures). A clone of the project whose
+       rtl/dtm_cal.sv reads Q inverted in both TRIM updates of S_READ fails every one of the
+       2673 calibrations (``tclsh benches/fsm.tcl`` with SIGNOFF_DIR set, 2026-12-25); it is
+       not kept as a planted fault.
    * - R2
      - At ss_1v62_0c the pfet_01v8 threshold is about 1.11 V. The load node sat near 0.2 V and
        dipped 35 mV at full scale, while the hottest squarer half needed a Vdsat of
