@@ -3,6 +3,8 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
+# export the kit's location, because Magic's rc file reads $PDK_ROOT from the environment
+export PDK_ROOT PDK
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
@@ -15,7 +17,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
         fsm flow crossings headroom mismatch mismatch-startup mismatch-hold common-mode feedthrough \
-        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves
+        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves supply iref
 all: netlist cosim model
 
 # check the tools and the kit
@@ -86,9 +88,15 @@ check-demo-tools:
 	  fi; }
 	@command -v gnuplot >/dev/null || { echo "missing tool: gnuplot, not installed" >&2; exit 1; }
 
+# Give the demo's tools a HOME of their own where HOME is empty or not writable, as .ci/run
+# does: gnuplot crashes on an empty HOME, and xschem keeps a folder there.
+DEMO_HOME := $(if $(shell test -n "$$HOME" -a -w "$$HOME" && echo yes),$(HOME),$(CURDIR)/build/demo/home)
+
 # run the whole circuit at typical: K, the offsets before and after trim, DONE's cycle and
 # build/demo/startup.png
+demo: export HOME := $(DEMO_HOME)
 demo: netlist cosim model layout check-demo-tools
+	@mkdir -p "$$HOME"
 	signoff sim -j 1 signoff/multiplier.toml startup --corner tt_1v80_27c --samples 0
 	signoff sim -j 1 signoff/multiplier.toml multiply --corner tt_1v80_27c --samples 0
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
@@ -225,6 +233,27 @@ feedthrough: netlist cosim model layout
 	@mkdir -p build/feedthrough
 	$(call keep_printout,$(FT_COMMAND),build/feedthrough/run,build/feedthrough/feedthrough)
 	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" doc/feedthrough.md
+
+# the power bench's supply current, device by device, summed by block
+supply: netlist cosim model layout
+	signoff validate char/supply.toml
+	@mkdir -p build/supply
+	$(call keep_printout,signoff sim char/supply.toml supply --corner tt_1v80_27c --samples 0 -j 1,build/supply/run,build/supply/supply)
+	tclsh char/supply.tcl build/supply doc/supply.md doc/datasheet.md
+
+# K, the trimmed offset, the bandwidth and the power at three reference currents
+IREF_CURRENTS := 0.8e-6,1e-6,1.2e-6
+IREF_CORNERS  := tt_1v80_27c,ss_1v62_0c,ff_1v98_85c
+IREF_RUN      = $(call keep_printout,signoff sim $(MAIN_CONFIG) $(1) --samples 0 -j $(PARALLEL) \
+	  --at iref_current=$(IREF_CURRENTS) $(2),build/iref/$(1),build/iref/$(1))
+
+iref: netlist cosim model layout
+	@mkdir -p build/iref
+	$(call IREF_RUN,multiply,--corner $(IREF_CORNERS))
+	$(call IREF_RUN,startup,--corner $(IREF_CORNERS))
+	$(call IREF_RUN,bandwidth,--corner ss_1v62_0c --at temp=85)
+	$(call IREF_RUN,power,--corner $(IREF_CORNERS))
+	tclsh char/iref.tcl build/iref "$(IREF_CURRENTS)" doc/iref.md doc/datasheet.md
 
 clean:
 	rm -rf build spec
