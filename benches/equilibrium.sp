@@ -9,10 +9,10 @@
 * analog leaves, DAC at the calibrated code with DONE high, switches off
 vsup vdd 0 {vdd}
 iref 0 iref 1u
-xbias vdd 0 iref vg nb nbd nba pb vref dtm_bias
+xbias vdd 0 iref vg nb nbd pb vref dtm_bias
 xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
 xdac  vdd 0 nbd trim5 trim4 trim3 trim2 trim1 trim0 done outx outy dtm_dac
-xota  vdd 0 outx outy tap vrefd pb nba vout dtm_ota
+xota  vdd 0 outx outy tap vrefd pb vout dtm_ota
 xrnet vout tap vref vrefd 0 dtm_rnet
 cload vout 0 2p
 vrstg rstg 0 0

@@ -13,6 +13,9 @@ set plan {
         {done_cycles {} cycles}
         {trim_code {} {}}
     }
+    multiply tt_1v80_27c run.log {
+        {k_per_v k_mismatch 1/V}
+    }
     hold ff_1v98_85c command.log {
         {drift_mv offset_drift_mismatch mV}
         {drift_nominal_mv {} mV}
@@ -111,7 +114,7 @@ set table [list \
 if {[llength $notes]} {
     lappend table "" {*}$notes
 } else {
-    lappend table "" "Every sample of both runs left every figure."
+    lappend table "" "Every sample of every run left every figure."
 }
 if {[catch {record::splice $doc MISMATCH $table} msg]} {
     puts stderr "mismatch: $msg"

@@ -7,10 +7,10 @@
 + RSTG TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMPEN Q CLKC
 
 * analog leaves
-xbias VDD VSS IREF VG NB NBD NBA PB VREF dtm_bias
+xbias VDD VSS IREF VG NB NBD PB VREF dtm_bias
 xcore VDD VSS V1P V1N V2P V2N VG NB RSTG OUTX OUTY dtm_core
 xdac  VDD VSS NBD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE OUTX OUTY dtm_dac
-xota  VDD VSS OUTX OUTY TAP VREFD PB NBA VOUT dtm_ota
+xota  VDD VSS OUTX OUTY TAP VREFD PB VOUT dtm_ota
 xrnet VOUT TAP VREF VREFD VSS dtm_rnet
 xcomp VDD VSS VOUT VREF CLKC Q dtm_comp
 

@@ -28,9 +28,6 @@ T {NB} -95 -6 0 0 0.15 0.15 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=NBD dir=out}
 L 4 -120 20 -100 20 {}
 T {NBD} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=NBA dir=out}
-L 4 -120 40 -100 40 {}
-T {NBA} -95 34 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=PB dir=out}
 L 4 -120 60 -100 60 {}
 T {PB} -95 54 0 0 0.15 0.15 {}

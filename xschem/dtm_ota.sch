@@ -5,22 +5,23 @@ V {}
 S {}
 E {}
 T {dtm_ota: two-stage Miller difference amplifier} -200 -1000 0 0 0.4 0.4 {}
-T {NBA is not used, because stage 2 takes its current from PB} -200 -600 0 0 0.15 0.15 {}
-T {Tails MT1 and MT2, 4 uA each, are four 2/2 fingers of the PB diode because the pfet threshold moves with finger width.
-One tail a pair keeps both pairs at one current density, with Vsd >= 0.5 V at ss_1v62_0c.} 40 -65 0 0 0.15 0.15 {}
+T {Tails MT1 and MT2, 4 uA each, are four 8/8 fingers of the PB diode because the pfet threshold moves with finger width.
+Their ratio sets gm1/gm2 and so K, and at 256 um2 a tail it holds within about 0.6 % (sigma). One tail a pair keeps both pairs at one
+current density, with Vsd of about 0.5 V at ss_1v62_0c.} 40 -65 0 0 0.15 0.15 {}
 T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), run at 2 uA near weak inversion, so gm1 and gm2 agree within 4 %.
 Pair 1 senses OUTX (-) and OUTY (+) with no resistive load on the core, and pair 2 senses TAP (-) and VREFD (+).
-Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 11.75 from dtm_rnet.
+Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 9.25 from dtm_rnet.
 lvt keeps pair 1 working down to OUTX = 0.37 V at ss, and CLEAD in dtm_rnet cancels pair 2's gate capacitance on TAP.
 With the bulks at VDD the body effect holds S2 near 0.75 V while TAP sits at 80 mV.} 40 325 0 0 0.15 0.15 {}
 T {Load mirror MNA and MNB (lvt 32/4, 4 uA) holds DA at 0.46-0.56 V, so pair 2 keeps 90 mV over Vdsat at ff_1v98_85c.
 With 128 um2 and the RDA/RDB degeneration its Vt mismatch reaches VOUT at 13 mV per mV (24 without).
 Its 1.2 pF of gate puts a pole-zero doublet near 5.5 MHz, 2.5 times the crossing, which costs about 8 deg.} 40 815 0 0 0.15 0.15 {}
-T {Stage 2 is class A. MN2 (lvt 12/1, 6 uA) has the mirror's Vgs plus I*RDA, so DB sits at DA with 1 mV of systematic offset,
-and its 115 uS put the output pole near 3 times the crossing into 2 pF. MP2 is eight 2/2 PB fingers, 8 uA, of which 6 uA feed MN2
-and 2 uA the VOUT divider. Its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 16 uA in all.} 1440 815 0 0 0.15 0.15 {}
-T {Compensation: CC of 0.16 pF (9 x 9 um, bottom plate on VOUT) puts the crossing gm1/(2 pi CC G) at 2.4 MHz, and at 2 MHz or more at ss, 85 C.
-RZ of 130 kohm puts its zero near 8 MHz, close to the output pole, for about 8 deg more margin.} 40 1265 0 0 0.15 0.15 {}
+T {Stage 2 is class A. MN2 (lvt 12/1, 5.8 uA) has the mirror's Vgs plus I*RDA, so DB sits at DA with 1 mV of systematic offset,
+and it puts the output pole near 3 times the crossing into 2 pF. MP2 is eight 8/8 PB fingers, 8 uA, of which 5.8 uA feed MN2
+and 2.2 uA the VOUT divider. Its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 16 uA in all.} 1440 815 0 0 0.15 0.15 {}
+T {Compensation: CC of about 0.2 pF (9.8 x 9.8 um, bottom plate on VOUT) puts the crossing near 2.4 MHz at ff_1v98_85c with G = 9.25,
+and the closed-loop bandwidth at 2 MHz at ss, 85 C. RZ of 220 kohm puts its zero below the output pole: it wins back the margin
+that the lower G took, 65 deg at ff_1v98_85c.} 40 1265 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1305 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1755 0 0 0.15 0.15 {}
 T {Mirror degeneration RDA and RDB, 10 kohm (1/30): gm R = 0.8 halves the mirror's offset at VOUT, and the 40 mV drop
@@ -33,14 +34,13 @@ C {ipin.sym} -200 -740 0 0 {name=P4 lab=OUTY}
 C {ipin.sym} -200 -720 0 0 {name=P5 lab=TAP}
 C {ipin.sym} -200 -700 0 0 {name=P6 lab=VREFD}
 C {ipin.sym} -200 -680 0 0 {name=P7 lab=PB}
-C {ipin.sym} -200 -660 0 0 {name=P8 lab=NBA}
 C {opin.sym} -200 -640 0 0 {name=P9 lab=VOUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT1 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT1 L=8 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=S1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MT2 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MT2 L=8 W=24 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 720 30 0 0 {name=l6 lab=S2}
 C {lab_pin.sym} 680 0 0 0 {name=l7 lab=PB}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1420 870 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 1420 930 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1380 900 0 0 {name=l35 lab=DB}
 C {lab_pin.sym} 1420 900 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MP2 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MP2 L=8 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 2120 930 0 0 {name=l38 lab=VOUT}
 C {lab_pin.sym} 2080 900 0 0 {name=l39 lab=PB}
@@ -99,11 +99,11 @@ C {lab_pin.sym} 1400 1830 0 0 {name=l65 lab=VSS}
 C {capa.sym} 1750 1800 0 0 {name=CwSNB value=5f}
 C {lab_pin.sym} 1750 1770 0 0 {name=l66 lab=SNB}
 C {lab_pin.sym} 1750 1830 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RZ W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RZ W=0.35 L=290 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1320 0 0 {name=l41 lab=DB}
 C {lab_pin.sym} 0 1380 0 0 {name=l42 lab=CZ}
 C {lab_pin.sym} -20 1350 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1350 0 0 {name=CC model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1350 0 0 {name=CC model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1320 0 0 {name=l44 lab=CZ}
 C {lab_pin.sym} 700 1380 0 0 {name=l45 lab=VOUT}
 C {capa.sym} 1400 1350 0 0 {name=CwS1 value=10f}

@@ -31,9 +31,6 @@ T {VREFD} -95 14 0 0 0.15 0.15 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=PB dir=in}
 L 4 -120 40 -100 40 {}
 T {PB} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=NBA dir=in}
-L 4 -120 60 -100 60 {}
-T {NBA} -95 54 0 0 0.15 0.15 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VOUT dir=out}
 L 4 -120 80 -100 80 {}
 T {VOUT} -95 74 0 0 0.15 0.15 {}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {dtm_rnet: matched gain dividers} -200 -1000 0 0 0.4 0.4 {}
-T {VOUT divider: RTHa||RTHb, RT20 and RT0-RT19 above the tap and RB0 and RB1 below give TAP = VOUT/11.75 (G = 23.5/2).
+T {VOUT divider: RTHa||RTHb, RT20 and RT0-RT14 above the tap and RB0 and RB1 below give TAP = VOUT/9.25 (G = 18.5/2).
 Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt and 19.2 to 24.9 kohm over the res corners, with its body capacitance to VSS.
-The parallel pair RTHa, RTHb is the half unit that re-centred G on the extracted core (K 9.79 /V at tt with 23/2, 10.00 /V with 23.5/2).
-The tap sees 41 kohm, or 45 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
-T {VREF divider, twin of the VOUT divider: RQHa||RQHb, RQ20 and RQ0-RQ19 above VREFD, RC0 and RC1 below. With the 23.5 units of dtm_bias
-above VREF the string sets VREF = VDD/2 by matching. Each divider is 520 kohm and carries 1.7 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
-T {CLEAD, 100 fF (7 x 7 um) across the top of the VOUT divider: its zero cancels the pole of TAP's 41 kohm with pair 2's
+G is set on the extracted core with the loads' I0 of 3.6 uA a side: 18.5/2 puts K at 9.9 /V at tt and 9.6 to 10.4 /V over the ten
+mismatch samples of the sign-off run. The parallel pair RTHa, RTHb is a half unit. The tap sees 40 kohm, or 44 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
+T {VREF divider, twin of the VOUT divider: RQHa||RQHb, RQ20 and RQ0-RQ14 above VREFD, RC0 and RC1 below. With the 18.5 units of dtm_bias
+above VREF the string sets VREF = VDD/2 by matching. Each divider is 411 kohm and carries 2.2 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
+T {CLEAD, 100 fF (7 x 7 um) across the top of the VOUT divider: its zero cancels the pole of TAP's 40 kohm with pair 2's
 0.8 pF of gate, so pair 2 can match pair 1 in area. The bottom plate is on VOUT, the low-impedance side.
 The VREF divider needs none because VREFD is static.} 1020 515 0 0 0.15 0.15 {}
 T {Estimated wire loads of TAP and VREFD, the runs to the amplifier's pair 2} 20 855 0 0 0.15 0.15 {}
@@ -78,28 +78,8 @@ C {lab_pin.sym} 3412.5 30 0 0 {name=l41 lab=T14}
 C {lab_pin.sym} 3392.5 0 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3675 0 0 0 {name=RT14 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3675 -30 0 0 {name=l43 lab=T14}
-C {lab_pin.sym} 3675 30 0 0 {name=l44 lab=T15}
+C {lab_pin.sym} 3675 30 0 0 {name=l44 lab=TAP}
 C {lab_pin.sym} 3655 0 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3937.5 0 0 0 {name=RT15 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3937.5 -30 0 0 {name=l46 lab=T15}
-C {lab_pin.sym} 3937.5 30 0 0 {name=l47 lab=T16}
-C {lab_pin.sym} 3917.5 0 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4200 0 0 0 {name=RT16 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4200 -30 0 0 {name=l49 lab=T16}
-C {lab_pin.sym} 4200 30 0 0 {name=l50 lab=T17}
-C {lab_pin.sym} 4180 0 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4462.5 0 0 0 {name=RT17 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4462.5 -30 0 0 {name=l52 lab=T17}
-C {lab_pin.sym} 4462.5 30 0 0 {name=l53 lab=T18}
-C {lab_pin.sym} 4442.5 0 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4725 0 0 0 {name=RT18 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4725 -30 0 0 {name=l55 lab=T18}
-C {lab_pin.sym} 4725 30 0 0 {name=l56 lab=T19}
-C {lab_pin.sym} 4705 0 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4987.5 0 0 0 {name=RT19 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4987.5 -30 0 0 {name=l58 lab=T19}
-C {lab_pin.sym} 4987.5 30 0 0 {name=l59 lab=TAP}
-C {lab_pin.sym} 4967.5 0 0 0 {name=l60 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 5250 0 0 0 {name=RB0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5250 -30 0 0 {name=l61 lab=TAP}
 C {lab_pin.sym} 5250 30 0 0 {name=l62 lab=TB}
@@ -166,28 +146,8 @@ C {lab_pin.sym} 3412.5 480 0 0 {name=l107 lab=Q14}
 C {lab_pin.sym} 3392.5 450 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3675 450 0 0 {name=RQ14 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3675 420 0 0 {name=l109 lab=Q14}
-C {lab_pin.sym} 3675 480 0 0 {name=l110 lab=Q15}
+C {lab_pin.sym} 3675 480 0 0 {name=l110 lab=VREFD}
 C {lab_pin.sym} 3655 450 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3937.5 450 0 0 {name=RQ15 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3937.5 420 0 0 {name=l112 lab=Q15}
-C {lab_pin.sym} 3937.5 480 0 0 {name=l113 lab=Q16}
-C {lab_pin.sym} 3917.5 450 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4200 450 0 0 {name=RQ16 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4200 420 0 0 {name=l115 lab=Q16}
-C {lab_pin.sym} 4200 480 0 0 {name=l116 lab=Q17}
-C {lab_pin.sym} 4180 450 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4462.5 450 0 0 {name=RQ17 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4462.5 420 0 0 {name=l118 lab=Q17}
-C {lab_pin.sym} 4462.5 480 0 0 {name=l119 lab=Q18}
-C {lab_pin.sym} 4442.5 450 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4725 450 0 0 {name=RQ18 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4725 420 0 0 {name=l121 lab=Q18}
-C {lab_pin.sym} 4725 480 0 0 {name=l122 lab=Q19}
-C {lab_pin.sym} 4705 450 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 4987.5 450 0 0 {name=RQ19 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4987.5 420 0 0 {name=l124 lab=Q19}
-C {lab_pin.sym} 4987.5 480 0 0 {name=l125 lab=VREFD}
-C {lab_pin.sym} 4967.5 450 0 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 5250 450 0 0 {name=RC0 W=0.69 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5250 420 0 0 {name=l127 lab=VREFD}
 C {lab_pin.sym} 5250 480 0 0 {name=l128 lab=QB}
