@@ -5,26 +5,26 @@ V {}
 S {}
 E {}
 T {dtm_ota: two-stage Miller difference amplifier} -200 -1000 0 0 0.4 0.4 {}
-T {Tails MT1 and MT2, 4 uA each, are four 8/8 fingers of the PB diode because the pfet threshold moves with finger width.
-Their ratio sets gm1/gm2 and so K, and at 256 um2 a tail it holds within about 0.6 % (sigma). One tail a pair keeps both pairs at one
-current density, with Vsd of about 0.5 V at ss_1v62_0c.} 40 -65 0 0 0.15 0.15 {}
-T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), run at 2 uA near weak inversion, so gm1 and gm2 agree within 4 %.
+T {Tails MT1 and MT2, 3 uA each, are three 8/8 fingers of the PB diode because the pfet threshold moves with finger width.
+Their ratio sets gm1/gm2 and so K, and at 192 um2 a tail it stays within about 1 % (sigma). One tail a pair keeps both pairs at one
+current density, with Vsd of 0.52 V (Vdsat 0.15 V) at ss_1v62_0c. Three fingers rather than four save 2 uA, because the lower G needs less gm1.} 40 -65 0 0 0.15 0.15 {}
+T {Input pairs, four alike (lvt 100/4, 400 um2, about 6 mV each at VOUT), run at 1.5 uA near weak inversion, so gm1 and gm2 agree within 4 %.
 Pair 1 senses OUTX (-) and OUTY (+) with no resistive load on the core, and pair 2 senses TAP (-) and VREFD (+).
 Their drains sum into the load mirror, so the loop sets VOUT - VREF = G (gm1/gm2) (OUTY - OUTX) with G = 9.25 from dtm_rnet.
 lvt keeps pair 1 working down to OUTX = 0.37 V at ss, and CLEAD in dtm_rnet cancels pair 2's gate capacitance on TAP.
 With the bulks at VDD the body effect holds S2 near 0.75 V while TAP sits at 80 mV.} 40 325 0 0 0.15 0.15 {}
-T {Load mirror MNA and MNB (lvt 32/4, 4 uA) holds DA at 0.46-0.56 V, so pair 2 keeps 90 mV over Vdsat at ff_1v98_85c.
+T {Load mirror MNA and MNB (lvt 32/4, 3 uA) holds DA low enough that pair 2 keeps 130 mV over Vdsat at ff_1v98_85c.
 With 128 um2 and the RDA/RDB degeneration its Vt mismatch reaches VOUT at 13 mV per mV (24 without).
 Its 1.2 pF of gate puts a pole-zero doublet near 5.5 MHz, 2.5 times the crossing, which costs about 8 deg.} 40 815 0 0 0.15 0.15 {}
-T {Stage 2 is class A. MN2 (lvt 12/1, 5.8 uA) has the mirror's Vgs plus I*RDA, so DB sits at DA with 1 mV of systematic offset,
-and it puts the output pole near 3 times the crossing into 2 pF. MP2 is eight 8/8 PB fingers, 8 uA, of which 5.8 uA feed MN2
-and 2.2 uA the VOUT divider. Its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 16 uA in all.} 1440 815 0 0 0.15 0.15 {}
-T {Compensation: CC of about 0.2 pF (9.8 x 9.8 um, bottom plate on VOUT) puts the crossing near 2.4 MHz at ff_1v98_85c with G = 9.25,
-and the closed-loop bandwidth at 2 MHz at ss, 85 C. RZ of 220 kohm puts its zero below the output pole: it wins back the margin
-that the lower G took, 65 deg at ff_1v98_85c.} 40 1265 0 0 0.15 0.15 {}
+T {Stage 2 is class A. MN2 (lvt 12/1, 5.3-6.0 uA over the corners) has the mirror's Vgs plus I*RDA, so DB sits at DA with 1 mV of systematic offset,
+and its 94-121 uS put the output pole near 3 times the crossing into 2 pF. MP2 is eight 8/8 PB fingers, 8 uA, of which 5.8 uA feed MN2
+and 2.2 uA the VOUT divider. Its Vdsat of 0.15 V lets VOUT reach VDD - 0.2 V. The amplifier draws 14 uA in all.} 1440 815 0 0 0.15 0.15 {}
+T {Compensation: CC of about 0.17 pF (9 x 9 um, bottom plate on VOUT) puts the crossing near 2.3 MHz at ff_1v98_85c with G = 9.25,
+and the closed-loop bandwidth at 1.9 MHz at ss, 85 C. RZ of 290 kohm puts its zero below the output pole: it wins back the margin
+that the lower G took, 66 deg at ff_1v98_85c.} 40 1265 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1305 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1755 0 0 0.15 0.15 {}
-T {Mirror degeneration RDA and RDB, 10 kohm (1/30): gm R = 0.8 halves the mirror's offset at VOUT, and the 40 mV drop
+T {Mirror degeneration RDA and RDB, 10 kohm (1/30): gm R = 0.8 halves the mirror's offset at VOUT, and the 30 mV drop
 is what pair 2's headroom at ff_1v98_85c allows. At W = 1 um (30 um2) their own mismatch is about 1 mV at VOUT if poly
 matches to 1 %um, an estimate because the kit models no resistor mismatch.} 20 1715 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
