@@ -102,17 +102,21 @@ demo: netlist cosim model layout check-demo-tools
 	tclsh benches/demo.tcl $(DEMO_RUN).startup/spec/startup/tt_1v80_27c \
 	  $(DEMO_RUN).multiply/spec/multiply/tt_1v80_27c build/demo
 
-# draw the core; the script is rerun from scratch because Magic would read an old
-# dtm_core.mag back (labels doubled)
-layout:
+# draw the core when its script changes
+layout: build/layout/dtm_core.gds
+
+# Draw in a fresh folder, because Magic would read an old dtm_core.mag back (labels doubled), and
+# move the GDS in place at the end, so that a run of another target never reads it half written
+# or missing.
+build/layout/dtm_core.gds: layout/dtm_core.tcl
 	@command -v magic >/dev/null || { echo "missing tool: magic" >&2; exit 1; }
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/dtm_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtm_core.tcl \
+	rm -rf build/layout/draw && mkdir -p build/layout/draw
+	cd build/layout/draw && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/dtm_core.tcl \
 	  </dev/null >magic.log 2>&1 || { cat magic.log >&2; exit 1; }
-	@test -s build/layout/dtm_core.gds || { cat build/layout/magic.log >&2; \
-	  echo "layout: magic wrote no build/layout/dtm_core.gds" >&2; exit 1; }
-	@echo "layout: wrote build/layout/dtm_core.gds"
+	@test -s build/layout/draw/dtm_core.gds || { cat build/layout/draw/magic.log >&2; \
+	  echo "layout: magic wrote no dtm_core.gds" >&2; exit 1; }
+	mv build/layout/draw/dtm_core.gds $@
+	@echo "layout: wrote $@"
 
 # draw the layout's picture for the docs
 layout-png: layout
