@@ -13,7 +13,7 @@ set rules {
         "sets VREF at VDD/2, the lower half is in dtm_rnet"
     {dtm_bias vdd pmos pb *} dtm_bias "PB diode"
         "carries a copy of IREF and sets PB for the pFET branches"
-    {dtm_bias vdd pmos {vg tc y} *} dtm_bias "VG generator (VG, T, Y)"
+    {dtm_bias vdd pmos {vg t y} *} dtm_bias "VG generator (VG, T, Y)"
         "sets VG, the squarers' gate bias at Vov0, with its temperature slope"
     {dtm_bias vdd pmos {nrp nb} *} dtm_bias "NB replica (NRP, NB)"
         "a replica squarer half whose current the core's sinks copy through NB"

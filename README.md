@@ -6,19 +6,19 @@ power-up by a 6-bit trim and a successive-approximation search, under 150 µW. I
 4·V1·V2 = (V1+V2)² − (V1−V2)² with two square-law squarers of nfet_01v8 pairs whose gates are
 quasi-floating behind cap_mim_m3_1 attenuators, reset to a bias VG at power-up, and have no
 bleed resistor. The squarers' currents are cross-summed into diode-connected pfet_01v8 loads;
-a two-stage Miller differential-difference amplifier with a gain of 11.75 set by a
+a two-stage Miller differential-difference amplifier with a gain of 9.25 set by a
 res_high_po divider drives VOUT. The core is drawn (`layout/dtm_core.tcl`, Magic) and every
 sign-off row runs on its extracted netlist.
 
 ```
  V1P V1N V2P V2N (differential; at common mode until DONE)
    │                        ┌──────── dtm_bias ◄── IREF (1 µA from the SoC)
-   ▼                        │ VG, NB, NBD, NBA, PB, VREF (=VDD/2, 2 pF MIM)
+   ▼                        │ VG, NB, NBD, PB, VREF (=VDD/2, 2 pF MIM)
  ┌─────────────────────────┐│
  │ dtm_core                ││ OUTX ─► pair 1 ┐                    VOUT (2 pF)
  │ 4 squarer nFETs behind  │├►      dtm_ota (two-stage Miller     ─────┬──────►
  │ MIM attenuators, reset  ││ OUTY ─► pair 1   differential-difference)│
- │ switches, cross-summing ││   VREFD ─► pair 2 ◄─ TAP ◄─ dtm_rnet ◄────┤ (VOUT/11.75)
+ │ switches, cross-summing ││   VREFD ─► pair 2 ◄─ TAP ◄─ dtm_rnet ◄────┤ (VOUT/9.25)
  │ mirrors, pfet_01v8      ││                                           ▼
  │ diode loads, I0 sinks   │└─ dtm_dac (6 b + ½-unit, into OUTX/OUTY)  dtm_comp (StrongARM)
  └──────▲─────────▲────────┘                                   VOUT vs VREF → Q
