@@ -3,9 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set script [file join $::T(root) signoff keyparams.tcl]
-set rows {k_corners linearity_error thd bandwidth k_temperature offset_trimmed
+set rows {k_corners k_mismatch linearity_error thd bandwidth k_temperature offset_trimmed
     offset_trimmed_mismatch offset_untrimmed done_cycles offset_drift offset_drift_mismatch
-    trim_span_low trim_span_high trim_dnl amp_phase_margin power}
+    trim_span_low trim_span_high trim_dnl amp_phase_margin power dynamic_range}
 
 # write a values.csv with every row at tt and ss, and a document with the markers
 proc keyparams_run {extra {skip ""}} {
