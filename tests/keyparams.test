@@ -37,6 +37,12 @@ test keyparams-1.1 {min, typical at tt and max, the view in every row} -body {
         [string match "*\ntail*" $text] [string match "*old*" $text]
 } -result {0 1 1 0}
 
+test keyparams-1.2 {a parameter with a view of its own shows it in place of the run's} -body {
+    lassign [keyparams_run ""] status out text
+    list $status [regexp {\n\| Input dynamic range \|[^\n]*\| model, noise on the extracted core \|\n} $text] \
+        [regexp {\n\| Supply power \|[^\n]*\| VIEW \|\n} $text]
+} -result {0 1 1}
+
 test keyparams-2.1 {a row missing from the run fails} -body {
     lassign [keyparams_run "" thd] status out text
     list $status [string match "*no row thd*" $out]
