@@ -80,18 +80,19 @@ install). Each is judged by its rows, and its runs are kept in build/fsm or buil
 
 The attenuators store the input common mode with the offset, so you can calibrate anywhere
 from 0.3 to 1.5 V and get the same K and offset as at 0.9 V. After DONE the common mode must
-stay within about ±25 mV of its value at calibration: K stays within ±5 % from 0.875 to 0.925 V
-at tt_1v80_27c and from 0.875 to 0.900 V at ss_1v62_0c (`make common-mode` of 2026-12-25, schematic).
+stay within 25 mV above and 75 mV below its value at calibration: K stays within ±5 % from 0.800
+to 0.925 V at tt_1v80_27c, from 0.800 to 0.900 V at ss_1v62_0c and from 0.825 to 0.925 V at
+ff_1v98_85c (`make common-mode` of 2026-12-25, schematic).
 **Recalibrate (pulse RST_N) whenever the common mode moves.** Drive each input balanced, each
 pin moving by half the signal: the linearity figure assumes that drive, and single-ended drive
-gives a linearity error of 14–25 %.
+gives a linearity error of 13–23 %.
 
 The squarer gates have no DC path once calibrated: junction leakage moves them. **Recalibrate
 (pulse RST_N) at least every 1 ms at 85 °C**: the hold bench's stress case (one gate leaking
 twice as much as the others, ff_1v98_85c) moves the offset by up to 3.0 mV in 1 ms (the CI run of
 2026-12-25, extracted core, worst of ten samples), and K after that millisecond equals K
 before it (9.83 /V). The same case reaches
-5 mV of drift after 1.76 ms at 85 °C, 73.9 ms at 50 °C and 731 ms at 27 °C, so you can
+5 mV of drift after 1.87 ms at 85 °C, 78.8 ms at 50 °C and 786 ms at 27 °C, so you can
 recalibrate less often at lower temperature (`make datasheet-longhold` of 2026-12-25,
 ff_1v98, extracted core; the datasheet has the whole table).
 

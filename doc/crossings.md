@@ -67,4 +67,6 @@ linearity error is 1.50 % at ff_1v62_85c against 0.91 % with the loads' current 
 cut of this round (the cause was not run down), and the smallest phase margin is 65.1 deg at
 ss_1v62_0c_rclow.
 
-HEADROOM_PLACEHOLDER
+The smallest Vds − Vdsat at OUTX and OUTY (`make headroom` of 2026-12-25, schematic core) is
+150 mV at ss_1v62_0c_rclow and 259 mV at ss_1v62_85c, against 150 mV at the sign-off corner
+ss_1v62_0c and a design rule of 70 mV.
