@@ -219,11 +219,12 @@ Note that the noise of this clocked circuit is an estimate from `.noise` with th
 on. The dynamic range is stated over the 1.5 MHz signal band, and the stretch target of 50 dB
 is met there. If you use VOUT with no filter, take the second figure, which misses 50 dB. The
 1 % point is set by the output swing at tt_1v80_27c and ss_1v62_0c, and by the curvature of the
-transfer at ff_1v98_85c. On transistors the 1 % point at tt_1v80_27c is 440 mV (`signoff sim
-char/datasheet.toml thdamp --corner tt_1v80_27c --at amp=0.42,0.444,0.46,0.48`, extracted core).
+transfer at ff_1v98_85c. On transistors the 1 % point at tt_1v80_27c lies between 420 mV
+(0.56 %) and 440 mV (1.30 %), near 434 mV (`signoff sim char/datasheet.toml thdamp --corner
+tt_1v80_27c --at amp=0.40,0.42,0.44,0.46`, extracted core, 2026-12-25).
 
 On transistors, over ten fixed-seed samples at tt_1v80_27c, the carrier feeds through at
-−39.1 dBc on average (worst −30.3 dBc) and the modulation at −36.4 dBc (worst −31.6 dBc),
+−37.4 dBc on average (worst −29.2 dBc) and the modulation at −45.3 dBc (worst −32.6 dBc),
 against the larger sideband (`make feedthrough`, extracted core; Carrier and modulation
 feedthrough over mismatch).
 

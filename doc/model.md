@@ -140,10 +140,9 @@ hand from 100 kHz gave 1.86 mV. A lower noise therefore needs more current in th
 lower pole.
 
 The whole circuit confirms the model's 1 % point. `signoff sim char/datasheet.toml thdamp
---corner tt_1v80_27c --samples 0 --at amp=0.42,0.444,0.46,0.48 -j 2` (extracted core) gives a
-THD of 0.43 %, 1.17 %, 2.20 % and 3.80 %, so the transistors reach 1 % at 440 mV (interpolated)
-against the model's 444 mV. Their output at 444 mV is 876 mV peak, against 877 mV from the model. The
-dynamic range at the transistors' own 1 % point is 52.7 dB with the same noise.
+--corner tt_1v80_27c --samples 0 --at amp=0.40,0.42,0.44,0.46 -j 4` (extracted core,
+2026-12-25) gives a THD of 0.57 %, 0.56 %, 1.30 % and 2.81 %, so the transistors reach 1 % near
+434 mV (interpolated) against the model's 437 mV.
 
 The poly resistors of the divider do make noise in this kit's models: `.noise` on dtm_rnet alone
 (driven at VOUT, output at TAP) gives 26 nV/√Hz at 10 kHz at tt_1v80_27c, schematic.
@@ -152,9 +151,9 @@ The poly resistors of the divider do make noise in this kit's models: `.noise` o
 
 The model's a10 and a01 are fitted on the nominal circuit, so its spur (−43.7 dBc at tt) is the
 nominal carrier leak. Squarer mismatch makes the real leaks larger. Over ten fixed-seed mismatch
-samples of the whole circuit at tt_1v80_27c, the carrier feedthrough is −39.1 dBc on average
-with a worst sample at −30.3 dBc, and the modulation feedthrough is −36.4 dBc on average with
-a worst sample at −31.6 dBc. The table of samples is in the record "Carrier and modulation
+samples of the whole circuit at tt_1v80_27c, the carrier feedthrough is −37.4 dBc on average
+with a worst sample at −29.2 dBc, and the modulation feedthrough is −45.3 dBc on average with
+a worst sample at −32.6 dBc. The table of samples is in the record "Carrier and modulation
 feedthrough over mismatch", written by `make feedthrough` (outside CI, about 3 minutes on
 3 cores).
 
