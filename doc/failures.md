@@ -395,3 +395,10 @@ Cause: every target that simulates depends on `layout`, whose recipe deleted the
 it again each time, so one target's drawing removed the file under another target's run. Fix:
 `layout` is a file target that draws only when layout/dtm_core.tcl is newer than the GDS, draws
 in its own folder and moves the finished GDS into place.
+
+## Fault patch: context lines of the removed NBA port
+The first `.ci/run` after the bias change ended SIGNOFF FAIL in the faults group: the patch of
+dac_outputs_swapped did not apply ("1 out of 1 hunk FAILED"), because its context lines still
+named NBA on xbias and xota in dtm_top. Fix: the context follows the present top level. In a
+patched copy, startup at tt_1v80_27c then gives a trimmed offset of 171 mV, so the row
+offset_trimmed catches the fault again.
