@@ -27,7 +27,7 @@ the linearity error grows to 13–23 % (table "Single-ended drive").
 The target runs four benches of `char/commonmode.toml` at tt_1v80_27c, ss_1v62_0c and
 ff_1v98_85c with `--schematic`, because the benches probe the overdrive of squarer half MA1a by
 its device name, which the extracted netlist does not keep. Every block is therefore on its
-schematic here, and K at tt is 10.33 /V against 9.93 /V with the extracted core. commonmode
+schematic here, and K at tt is 10.29 /V against 9.89 /V with the extracted core. commonmode
 calibrates at 0.9 V and then moves all four inputs together, 50 µs a step, measuring K from the
 four full-scale points and the offset before them at each step. recalibrated runs the whole
 start-up at each common mode of `--at vcal=0.3,...,1.5` and measures K and the offset at that

@@ -38,10 +38,10 @@ Every parameter is an instance parameter, so the fitted values are written on th
 and instantiate it as
 
     .model dtm_model dtm_mult
-    n1 v1p v1n v2p v2n vout vref dtm_model k=9.941 c31=-1.244 c13=-1.525 c51=-1.626
-    + c33=40.59 a10=0.00644 a01=-0.000463 vos=-9.3e-05 fp=3.56e6 vhigh=0.856 vlow=-0.889
+    n1 v1p v1n v2p v2n vout vref dtm_model k=9.951 c31=-2.803 c13=-5.144 c51=-0.0760
+    + c33=127.1 a10=0.00666 a01=-0.000459 vos=-0.000298 fp=6.26e6 vhigh=0.845 vlow=-0.887
 
-The values above are those fitted at tt_1v80_27c. The model holds no common mode, input current,
+The values above are those fitted at tt_1v80_27c in the CI run of 2026-12-25. The model holds no common mode, input current,
 supply, temperature, noise or calibration: the inputs must stay within the common-mode window of
 the circuit and within the fitted ranges (V1 ±600 mV, V2 ±200 mV), and VOUT is valid after
 DONE. The polynomial is never valid outside those ranges.
@@ -83,19 +83,19 @@ the model's K at the four full-scale points.
 
 ## Figures
 
-From `signoff sim signoff/multiplier.toml model --corner CORNER --samples 0 -j 1`, dtm_core
+From the model bench of the CI run of 2026-12-25 (`signoff run signoff/multiplier.toml`), dtm_core
 extracted and the other blocks schematic. K (transistors) is from the whole circuit, every other
 column from the model or its fit.
 
 | Corner | k (1/V) | K, model (1/V) | K, transistors (1/V) | k_error_pct | c31 (1/V³) | c13 (1/V³) | c51 (1/V⁵) | c33 (1/V⁵) | a10 (mV/V) | A | fp (MHz) | Swing (V) | am_spur_dbc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 9.941 | 9.893 | 9.931 | 0.38 | −1.24 | −1.52 | −1.63 | 40.6 | 6.4 | −11.22 | 3.56 | +0.856, −0.889 | −43.7 |
-| ss_1v62_0c | 10.01 | 9.980 | 10.03 | 0.44 | −0.90 | −0.80 | −4.18 | 28.4 | 5.6 | −11.39 | 2.58 | +0.776, −0.802 | −45.0 |
-| ff_1v98_85c | 9.917 | 9.794 | 9.827 | 0.33 | −2.30 | −2.18 | −0.54 | 36.1 | 7.3 | −11.11 | 3.82 | +0.930, −0.969 | −42.6 |
+| tt_1v80_27c | 9.951 | 9.837 | 9.887 | 0.51 | −2.80 | −5.14 | −0.08 | 127.1 | 6.7 | −8.79 | 6.26 | +0.845, −0.887 | −43.4 |
+| ss_1v62_0c | 10.05 | 10.01 | 10.10 | 0.87 | −1.96 | −3.58 | −3.50 | 119.0 | 5.9 | −8.94 | 7.07 | +0.768, −0.801 | −44.6 |
+| ff_1v98_85c | 9.822 | 9.699 | 9.731 | 0.32 | −3.11 | −3.72 | −0.02 | 94.0 | 7.3 | −8.64 | 4.98 | +0.912, −0.966 | −42.4 |
 
 The limit on `k_error_pct` is 5 % at each corner. The largest residual of the core's fit is
-0.11 to 0.19 mV at the core's output (1.2 to 2.2 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
-on both inputs it is 16 to 24 µV, about 0.25 mV at VOUT. At every corner the largest spur of the
+0.75 to 1.13 mV at the core's output (6.5 to 10 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
+on both inputs it is 77 to 157 µV, about 0.7 to 1.4 mV at VOUT. At every corner the largest spur of the
 model is the carrier at 200 kHz, from a10. a10 is not zero on the nominal circuit, because the
 extracted core's wiring is not symmetric between the two halves.
 
@@ -110,10 +110,10 @@ The noise is integrated from 10 Hz to 1.5 MHz, the signal bandwidth that the ban
 guarantees from V1 to the output. A dynamic range is stated over the band that the signal
 occupies, and a stage that uses the multiplier's output up to 1.5 MHz filters what lies above
 it. The pole fp is not used as the band, because it is a property of the amplifier's loop
-and not of the signal, and it moves from 2.6 to 3.8 MHz over the corners. The bench also
+and not of the signal, and it moves from 5.0 to 7.1 MHz over the corners. The bench also
 integrates to 100 MHz, well past the pole, and prints `noise_total_uv` and `dr_total_db`.
 Those are the figures for a load that does not filter VOUT. They integrate the computed
-spectrum rather than assume a one-pole noise bandwidth of π/2·fp (5.6 MHz at tt_1v80_27c).
+spectrum rather than assume a one-pole noise bandwidth of π/2·fp (9.8 MHz at tt_1v80_27c).
 
 The model's THD is then swept with V2 held at 200 mV and a 10 kHz sine on V1, in eight steps up
 to the fitted range of ±600 mV. The first step at or above 1 % and the one below it bracket the
@@ -127,15 +127,16 @@ the top amplitude against the noise's rms in the band.
 
 | Corner | Noise to 1.5 MHz (mV rms) | Noise to 100 MHz (mV rms) | Top amplitude (mV) | Set by | THD without the clip (%) | dr_db | dr_total_db |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.42 | 2.28 | 444 | output swing | 0.041 | 52.8 | 48.7 |
-| ss_1v62_0c | 1.41 | 2.10 | 398 | output swing | 0.24 | 51.9 | 48.5 |
-| ff_1v98_85c | 1.64 | 2.65 | 487 | curvature (1 % THD point) | 0.62 | 52.1 | 48.0 |
+| tt_1v80_27c | 1.26 | 2.24 | 429 | curvature (1 % THD point) | 1.03 | 53.7 | 48.7 |
+| ss_1v62_0c | 1.27 | 2.16 | 388 | curvature (1 % THD point) | 0.79 | 52.8 | 48.2 |
+| ff_1v98_85c | 1.46 | 2.48 | 481 | output swing | 0.38 | 53.1 | 48.5 |
 
-From `signoff sim signoff/multiplier.toml dynrange --corner CORNER --samples 0 -j 1`, noise on
+From the dynrange bench of the CI run of 2026-12-25 at tt_1v80_27c and `signoff sim
+signoff/multiplier.toml dynrange --corner ss_1v62_0c,ff_1v98_85c --samples 0` of the same day, noise on
 the extracted core with the other blocks schematic, THD from the model. The stretch row
 (50 dB at tt_1v80_27c) is met in the signal band. With no filter after VOUT it is not, at
 48.7 dB. The noise is nearly white up to fp: with the band taken to fp, as the bench did
-before, the CI run of 2026-12-25 gave 1.95 mV rms at tt_1v80_27c, and the same deck rerun by
+before, the CI run of 2026-12-25 on the bias before this round's power cut gave 1.95 mV rms at tt_1v80_27c, and the same deck rerun by
 hand from 100 kHz gave 1.86 mV. A lower noise therefore needs more current in the core or a
 lower pole.
 
@@ -164,7 +165,7 @@ feedthrough over mismatch", written by `make feedthrough` (outside CI, about 3 m
 | K, the v1³·v2, v1·v2³, v1⁵·v2 and v1³·v2³ terms | yes, fitted at each corner over V1 ±600 mV and V2 ±200 mV |
 | Linear feedthrough a10, a01 | yes, nominal only |
 | Residual offset after calibration | yes, nominal only |
-| Even terms (v1², v2², v1²·v2², ...) | no, the fit's largest residual is about 0.25 mV at VOUT |
+| Even terms (v1², v2², v1²·v2², ...) | no, the fit's largest residual is 0.7 to 1.4 mV at VOUT within ±200 mV |
 | Amplifier pole | yes, one pole |
 | Output swing | yes, clipped smoothly |
 | Mismatch, noise, drift in hold | no |
