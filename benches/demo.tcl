@@ -44,7 +44,7 @@ if {[catch {
     set script [open [file join $out startup.gp] w]
     puts $script "set terminal pngcairo size 900,640 font ',10'"
     puts $script "set output '$png'"
-    puts $script "set multiplot layout 2,1 title 'dewtrim\\_multiplier start-up at tt, 1.8 V, 27 C (schematic)'"
+    puts $script "set multiplot layout 2,1 title 'dewtrim\\_multiplier start-up at tt, 1.8 V, 27 C (dtm_core extracted)'"
     puts $script "set xlabel 'time (us)'; set ylabel 'V'; set key outside right; set grid"
     puts $script "plot '$data' skip 1 using (\$1*1e6):2 with lines title 'VDD', \
         '' skip 1 using (\$1*1e6):3 with lines title 'RSTG', \
