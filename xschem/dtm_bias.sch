@@ -19,7 +19,7 @@ about 0.5 uA, and the MY diodes (5 of 8/8) the rest. MNS (4 of 16/8) copies 8/5 
 RVG is then 0.4 uA RVG plus 1.6 Vgs(MY) RVG/RY: the second part is a resistor ratio, and Vgs(MY) falls with temperature, so Vov0
 falls too and makes up for the fall of sqrt(mu_n/mu_p) in K. The branch runs at half the current of one with a 4/5 copy.} 40 -380 0 0 0.15 0.15 {}
 T {Replica: MR is a squarer half (2.4/4) at Vov0, 2.4 uA. MRP and MRP2 (48/8, 384 um2, so their mismatch adds little to I0) copy its current
-1:1 into MNB (24.8/8), and each I0 sink unit (18/8) copies 18/24.8 of it: I0 = 3.6 uA a side at tt, so the loads carry four times the
+1:1 into MNB (24.8/8), and each I0 sink unit (18/8) copies 18/24.8 of it: I0 = 3.5 uA a side at tt, so the loads carry four times the
 1 uA peak signal current with the DAC's share. Below the first 5.2 uA the loads' gm falls and K rises, so G in dtm_rnet is 9.25.
 MRP3 (0.42/2.1) copies about 1/6 of MRP's current, 0.39 uA at tt with the narrow-width shift measured, into the NBD diode.
 I0 and the DAC's LSB thus follow beta_n Vov0^2.} 40 315 0 0 0.15 0.15 {}

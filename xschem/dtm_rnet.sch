@@ -7,7 +7,7 @@ E {}
 T {dtm_rnet: matched gain dividers} -200 -1000 0 0 0.4 0.4 {}
 T {VOUT divider: RTHa||RTHb, RT20 and RT0-RT14 above the tap and RB0 and RB1 below give TAP = VOUT/9.25 (G = 18.5/2).
 Every unit is res_high_po 0.69/46 as its own instance, 22.2 kohm at tt and 19.2 to 24.9 kohm over the res corners, with its body capacitance to VSS.
-G is set on the extracted core with the loads' I0 of 3.6 uA a side: 18.5/2 puts K at 9.9 /V at tt and 9.6 to 10.4 /V over the ten
+G is set on the extracted core with the loads' I0 of 3.5 uA a side: 18.5/2 puts K at 9.9 /V at tt and 9.6 to 10.4 /V over the ten
 mismatch samples of the sign-off run. The parallel pair RTHa, RTHb is a half unit. The tap sees 40 kohm, or 44 kohm at res high.} 20 -325 0 0 0.15 0.15 {}
 T {VREF divider, twin of the VOUT divider: RQHa||RQHb, RQ20 and RQ0-RQ14 above VREFD, RC0 and RC1 below. With the 18.5 units of dtm_bias
 above VREF the string sets VREF = VDD/2 by matching. Each divider is 411 kohm and carries 2.2 uA at mid-supply.} 20 165 0 0 0.15 0.15 {}
