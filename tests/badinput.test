@@ -27,6 +27,7 @@ set ::CMDS {
     thd     {FILE time v(out) 1e5 0}
     tones   {FILE time v(out) v(out) 0 1e5 2e5}
     bw      {FILE time v(out)}
+    am      {FILE time v(out) 0 1e6 5e4 3e6}
 }
 
 set n 0
@@ -48,8 +49,9 @@ test badinput-column-1 {a column that is not in the file, for each command} -bod
     list [bad_run surface {no column 'v\(in9\)'} [case surface_exact.txt] v(in9) v(in2) v(outd)] \
         [bad_run thd {no column 'tim'} [case sine.txt] tim v(out) 1e4 5e-5] \
         [bad_run tones {no column 'v\(o\)'} [case tones.txt] time v(in) v(o) 2e-6 1e5 2e6] \
-        [bad_run bw {no column 'freq'} [case ac.txt] freq gdb]
-} -result {ok ok ok ok}
+        [bad_run bw {no column 'freq'} [case ac.txt] freq gdb] \
+        [bad_run am {no column 'v\(o\)'} [case am.txt] time v(o) 10e-6 1e6 5e4 3e6]
+} -result {ok ok ok ok ok}
 
 cleanupTests
 cleanup_tmp

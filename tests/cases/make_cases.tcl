@@ -150,6 +150,35 @@ foreach t [times 14.3e-6 12e-9] {
 }
 write_case tones.txt $lines
 
+# ---- Amplitude modulator: FC 1 MHz, FM 50 kHz, steps of 15 ns mean, 50 us ----
+# vo:         0.9 V, sidebands of 200 mV at 950 kHz and 190 mV at 1.05 MHz, spurs of 10 mV at
+#             2 MHz and 5 mV at 1.15 MHz, 3 mV at 1 MHz, 2 mV at 850 kHz, 1 mV at 100 kHz,
+#             at random phases. Known, with FC 1 MHz, FM 50 kHz and FMAX 3 MHz: sideband_mv
+#             195, spur_khz 2000, spur_dbc = second_dbc = 20*log10(10/195) = -25.801,
+#             high3_dbc = 20*log10(5/195) = -31.821, carrier_dbc -36.258, low3_dbc -39.780,
+#             twofm_dbc -45.801. From TSTART 10 us, 2 whole periods; from 0, 2.5 periods, of
+#             which 2 are taken; from 35 us, less than one.
+# vo_swapped: vo with the two spurs the other way round, 5 mV at 2 MHz and 10 mV at 1.15 MHz.
+#             Known: spur_khz 1150, spur_dbc = high3_dbc = -25.801, second_dbc -31.821.
+# vo_flat:    0.9 V: the sidebands are absent, an error.
+set am_lines {950e3 0.200 1050e3 0.190 1e6 0.003 850e3 0.002 100e3 0.001}
+set am_spurs {2e6 1150e3}
+set am_phases [lmap {f a} [concat $am_lines $am_spurs {0 0}] {expr {2.0 * $pi * [urand]}}]
+set lines [list [header {time vo vo_swapped vo_flat}]]
+foreach t [times 50e-6 15e-9] {
+    set common 0.9
+    foreach {f a} $am_lines ph [lrange $am_phases 0 4] {
+        set common [expr {$common + $a * sin(2.0 * $pi * $f * $t + $ph)}]
+    }
+    lassign [lrange $am_phases 5 6] ph2 ph3
+    set second [expr {sin(2.0 * $pi * 2e6 * $t + $ph2)}]
+    set high3 [expr {sin(2.0 * $pi * 1150e3 * $t + $ph3)}]
+    set vo [expr {$common + 0.010 * $second + 0.005 * $high3}]
+    set swapped [expr {$common + 0.005 * $second + 0.010 * $high3}]
+    lappend lines [row [list $t $vo $swapped 0.9]]
+}
+write_case am.txt $lines
+
 # ---- AC table: a decade sweep as 'ac dec 10 1k 100meg' and 'wrdata' write it ----
 # frequency 1 kHz * 10^(i/10), i = 0..50. Each gain column is real, in dB (a 'let' of db()).
 # gdb:     gain 10 through one pole at 2 MHz: 20*log10(10/sqrt(1+(f/2 MHz)^2)).
