@@ -46,22 +46,22 @@ C {lab_pin.sym} 720 30 0 0 {name=l6 lab=S2}
 C {lab_pin.sym} 680 0 0 0 {name=l7 lab=PB}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=M1A L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 420 0 0 {name=l9 lab=S1}
+C {lab_pin.sym} 20 420 0 0 {name=l9 lab=E1A}
 C {lab_pin.sym} 20 480 0 0 {name=l10 lab=DA}
 C {lab_pin.sym} -20 450 0 0 {name=l11 lab=OUTX}
 C {lab_pin.sym} 20 450 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 450 0 0 {name=M1B L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 420 0 0 {name=l13 lab=S1}
+C {lab_pin.sym} 720 420 0 0 {name=l13 lab=E1B}
 C {lab_pin.sym} 720 480 0 0 {name=l14 lab=DB}
 C {lab_pin.sym} 680 450 0 0 {name=l15 lab=OUTY}
 C {lab_pin.sym} 720 450 0 0 {name=l16 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 450 0 0 {name=M2A L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 420 0 0 {name=l17 lab=S2}
+C {lab_pin.sym} 1420 420 0 0 {name=l17 lab=E2A}
 C {lab_pin.sym} 1420 480 0 0 {name=l18 lab=DA}
 C {lab_pin.sym} 1380 450 0 0 {name=l19 lab=TAP}
 C {lab_pin.sym} 1420 450 0 0 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 450 0 0 {name=M2B L=4 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 420 0 0 {name=l21 lab=S2}
+C {lab_pin.sym} 2120 420 0 0 {name=l21 lab=E2B}
 C {lab_pin.sym} 2120 480 0 0 {name=l22 lab=DB}
 C {lab_pin.sym} 2080 450 0 0 {name=l23 lab=VREFD}
 C {lab_pin.sym} 2120 450 0 0 {name=l24 lab=VDD}
@@ -80,10 +80,10 @@ C {lab_pin.sym} 1420 870 0 0 {name=l33 lab=VOUT}
 C {lab_pin.sym} 1420 930 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1380 900 0 0 {name=l35 lab=DB}
 C {lab_pin.sym} 1420 900 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MP2 L=8 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 900 0 0 {name=MP2B L=1 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 2120 930 0 0 {name=l38 lab=VOUT}
-C {lab_pin.sym} 2080 900 0 0 {name=l39 lab=PB}
+C {lab_pin.sym} 2080 900 0 0 {name=l39 lab=PG}
 C {lab_pin.sym} 2120 900 0 0 {name=l40 lab=VDD}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RDA W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l58 lab=SNA}
@@ -99,11 +99,11 @@ C {lab_pin.sym} 1400 1830 0 0 {name=l65 lab=VSS}
 C {capa.sym} 1750 1800 0 0 {name=CwSNB value=5f}
 C {lab_pin.sym} 1750 1770 0 0 {name=l66 lab=SNB}
 C {lab_pin.sym} 1750 1830 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RZ W=0.35 L=290 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1350 0 0 {name=RZ W=0.35 L=350 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1320 0 0 {name=l41 lab=DB}
 C {lab_pin.sym} 0 1380 0 0 {name=l42 lab=CZ}
 C {lab_pin.sym} -20 1350 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1350 0 0 {name=CC model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1350 0 0 {name=CC model=cap_mim_m3_1 W=7.85 L=7.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1320 0 0 {name=l44 lab=CZ}
 C {lab_pin.sym} 700 1380 0 0 {name=l45 lab=VOUT}
 C {capa.sym} 1400 1350 0 0 {name=CwS1 value=10f}
@@ -124,3 +124,62 @@ C {lab_pin.sym} 2800 1380 0 0 {name=l55 lab=VSS}
 C {capa.sym} 3150 1350 0 0 {name=CwVOUT value=20f}
 C {lab_pin.sym} 3150 1320 0 0 {name=l56 lab=VOUT}
 C {lab_pin.sym} 3150 1380 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 450 0 0 {name=RS1A W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 420 0 0 {name=l101 lab=S1}
+C {lab_pin.sym} 2800 480 0 0 {name=l102 lab=E1A}
+C {lab_pin.sym} 2780 450 0 0 {name=l103 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3150 450 0 0 {name=RS1B W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3150 420 0 0 {name=l104 lab=S1}
+C {lab_pin.sym} 3150 480 0 0 {name=l105 lab=E1B}
+C {lab_pin.sym} 3130 450 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3500 450 0 0 {name=RS2A W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 420 0 0 {name=l107 lab=S2}
+C {lab_pin.sym} 3500 480 0 0 {name=l108 lab=E2A}
+C {lab_pin.sym} 3480 450 0 0 {name=l109 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3850 450 0 0 {name=RS2B W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3850 420 0 0 {name=l110 lab=S2}
+C {lab_pin.sym} 3850 480 0 0 {name=l111 lab=E2B}
+C {lab_pin.sym} 3830 450 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 900 0 0 {name=MNC L=4 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 0 {name=l113 lab=PD}
+C {lab_pin.sym} 2820 930 0 0 {name=l114 lab=SNC}
+C {lab_pin.sym} 2780 900 0 0 {name=l115 lab=DA}
+C {lab_pin.sym} 2820 900 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MPD L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 870 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 3520 930 0 0 {name=l118 lab=PD}
+C {lab_pin.sym} 3480 900 0 0 {name=l119 lab=PD}
+C {lab_pin.sym} 3520 900 0 0 {name=l120 lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 2100 1800 0 0 {name=RDC0 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1770 0 0 {name=l121 lab=SNC}
+C {lab_pin.sym} 2100 1830 0 0 {name=l122 lab=SC1}
+C {lab_pin.sym} 2080 1800 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2450 1800 0 0 {name=RDC1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2450 1770 0 0 {name=l124 lab=SC1}
+C {lab_pin.sym} 2450 1830 0 0 {name=l125 lab=SC2}
+C {lab_pin.sym} 2430 1800 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 1800 0 0 {name=RDC2 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 1770 0 0 {name=l127 lab=SC2}
+C {lab_pin.sym} 2800 1830 0 0 {name=l128 lab=SC3}
+C {lab_pin.sym} 2780 1800 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3150 1800 0 0 {name=RDC3 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3150 1770 0 0 {name=l130 lab=SC3}
+C {lab_pin.sym} 3150 1830 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 3130 1800 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3500 1350 0 0 {name=RB0 W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 1320 0 0 {name=l133 lab=PD}
+C {lab_pin.sym} 3500 1380 0 0 {name=l134 lab=PBM}
+C {lab_pin.sym} 3480 1350 0 0 {name=l135 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3850 1350 0 0 {name=RB1 W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3850 1320 0 0 {name=l136 lab=PBM}
+C {lab_pin.sym} 3850 1380 0 0 {name=l137 lab=PG}
+C {lab_pin.sym} 3830 1350 0 0 {name=l138 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1350 0 0 {name=CB model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 1320 0 0 {name=l139 lab=PG}
+C {lab_pin.sym} 4200 1380 0 0 {name=l140 lab=DB}
+C {capa.sym} 3500 1800 0 0 {name=CwPG value=5f}
+C {lab_pin.sym} 3500 1770 0 0 {name=l141 lab=PG}
+C {lab_pin.sym} 3500 1830 0 0 {name=l142 lab=VSS}
+C {capa.sym} 3850 1800 0 0 {name=CwPD value=5f}
+C {lab_pin.sym} 3850 1770 0 0 {name=l143 lab=PD}
+C {lab_pin.sym} 3850 1830 0 0 {name=l144 lab=VSS}
