@@ -17,7 +17,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
         fsm flow crossings headroom mismatch mismatch-startup mismatch-multiply mismatch-hold common-mode feedthrough \
-        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves supply iref
+        datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves datasheet-am supply iref
 all: netlist cosim model
 
 # check the tools and the kit
@@ -206,8 +206,15 @@ SHEET_AMPLITUDES := 0.025,0.05,0.1,0.2,0.3,0.4
 sheet_run = $(call keep_printout,signoff sim $(SHEET_CONFIG) $(2) --samples 0 $(3),build/sheet/$(1),build/sheet/$(1))
 
 # write the datasheet's figures into doc/characterisation.md and its curves into doc/
-datasheet: datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves check-demo-tools
+datasheet: datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves datasheet-am check-demo-tools
 	tclsh char/datasheet.tcl build/sheet build/mismatch doc/characterisation.md doc
+
+# the AM product at 1 MHz at the three corners: line table and spectrum
+datasheet-am: netlist cosim model layout check-demo-tools
+	signoff validate $(SHEET_CONFIG)
+	@mkdir -p build/sheet
+	$(call sheet_run,am1m,am1m,--corner $(SHEET_CORNERS) -j $(PARALLEL))
+	tclsh char/am.tcl build/sheet doc/datasheet.md doc
 
 datasheet-equilibrium: netlist cosim model layout
 	signoff validate $(SHEET_CONFIG)
@@ -233,15 +240,19 @@ datasheet-curves: netlist cosim model layout
 	$(call sheet_run,startup,startup,--corner tt_1v80_27c -j 1)
 	$(call sheet_run,thdamp,thdamp,--corner tt_1v80_27c --at amp=$(SHEET_AMPLITUDES) -j $(PARALLEL))
 
-# the whole circuit's carrier and modulation feedthrough over ten mismatch samples
+# the whole circuit's carrier and modulation feedthrough over ten mismatch samples, at a
+# 200 kHz carrier and at the 1 MHz carrier of am1m
 FT_SAMPLES := 10
 FT_COMMAND := signoff sim char/feedthrough.toml feedthrough --corner tt_1v80_27c --samples $(FT_SAMPLES) -j $(PARALLEL)
+FT1M_COMMAND := signoff sim char/feedthrough.toml am1m --corner tt_1v80_27c --samples $(FT_SAMPLES) -j $(PARALLEL)
 
 feedthrough: netlist cosim model layout
 	signoff validate char/feedthrough.toml
 	@mkdir -p build/feedthrough
 	$(call keep_printout,$(FT_COMMAND),build/feedthrough/run,build/feedthrough/feedthrough)
-	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" doc/feedthrough.md
+	$(call keep_printout,$(FT1M_COMMAND),build/feedthrough/run1m,build/feedthrough/am1m)
+	tclsh char/feedthrough.tcl build/feedthrough/run "$(FT_COMMAND)" \
+	  build/feedthrough/run1m "$(FT1M_COMMAND)" doc/feedthrough.md
 
 # the power bench's supply current, device by device, summed by block
 supply: netlist cosim model layout

@@ -194,6 +194,7 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 | holdsine | V1 = V2 = 200 mV-peak 10 kHz sines in phase, clock stopped after DONE, gmin = 1e-15 S | mean_start_mv, mean_end_mv, drift_mv |
 | dacstep | the analog chain without the FSM, core in reset, codes 0 to 63 for 2 µs each, HALF low | lsb_mv, span_lo_mv, span_hi_mv (reach either side of code 32), dnl_max_lsb |
 | holdlin | the linearity grid from 1.06 ms, clock stopped after DONE, gmin = 1e-15 S | error_pct |
+| am1m | a 200 mV-peak 1 MHz carrier on V1 and a 200 mV-peak 50 kHz modulation on V2 from 45 µs, clock running | sideband_mv, spur_dbc and spur_khz (the row am_spur), carrier_dbc, second_dbc, low3_dbc, high3_dbc, twofm_dbc (meas/am.tcl, two 20 µs periods from 60 µs) |
 | fsm (command, no corners) | tb/dtm_cal_tb.sv in Icarus: the FSM around a model of the analog path (offset, trim LSB of 4.92, 4.70 and 5.21 mV for the three sign-off corners, Q = VOUT > VREF), 2673 calibrations over every trip point, every half-LSB tie and 400 fixed-seed offsets a corner within ±250 mV, then a recalibration, a reset mid-search and a stopped clock; tb/dtm_cal_reset_tb.sv: two FSMs with the clock held low and high while RST_N and Q are unknown, then RST_N low | failures (final code not the nearest, DONE early or late, sequence and hold checks), reset_x_outputs (unknown outputs before any clock edge and one cycle later), runs |
 | flow (command, no corners) | flow/flow.tcl: the stock OpenROAD flow (`$FLOW_HOME`) on flow/config.mk and flow/constraint.sdc, slow and fast libraries (ss 100 °C 1.60 V, ff −40 °C 1.95 V), 1 MHz clock, 200 ns input and output delays, ±5 % derate | setup_slack_ns and hold_slack_ns (worst over both corners), route_violations (last detailed-route iteration) |
 | model (command) | the Verilog-A model fitted from the blocks (core, bias and DAC on a 25 × 9 grid, V1 over ±600 mV and V2 over ±200 mV; amplifier and divider by DC sweep and AC), against the whole circuit on the four full-scale points; the model with a 200 kHz carrier on V1 and 10 kHz modulation on V2 | k_model_per_v, k_circuit_per_v, k_error_pct (0.33–0.44 % at the three corners), the model's parameters, fit_range_mv, fit_range_v2_mv, am_spur_dbc (doc/model.md; `signoff sim signoff/multiplier.toml model --corner CORNER`, extracted core) |
@@ -209,8 +210,8 @@ that writes its table into a document of `doc/`:
 | `make mismatch` | startup and multiply at tt_1v80_27c and hold at ff_1v98_85c over 100 fixed-seed samples | doc/mismatch.md |
 | `make common-mode` | commonmode (K and offset as the common mode moves after calibration), recalibrated (calibration at 0.3 to 1.5 V), singleended and linearity, at three corners, on the schematic | doc/common-mode.md |
 | `make headroom` | headroom (smallest Vds − Vdsat of the core's devices at OUTX and OUTY over the four full-scale points), on the schematic because the probes name devices | build/headroom/headroom.txt |
-| `make feedthrough` | feedthrough (the whole circuit with a 200 kHz carrier on V1 and 10 kHz modulation on V2) at tt_1v80_27c over ten fixed-seed samples | doc/feedthrough.md |
-| `make datasheet` | equilibrium (operating point at leakage equilibrium, gates' time constant), longhold (recalibration interval and strong inversion at 27, 50 and 85 °C), psrr, and the curves' runs (linearity, bandwidth, startup, thdamp) | doc/characterisation.md and the datasheet's PNGs |
+| `make feedthrough` | feedthrough (the whole circuit with a 200 kHz carrier on V1 and 10 kHz modulation on V2) and am1m (1 MHz carrier, 50 kHz modulation) at tt_1v80_27c over ten fixed-seed samples | doc/feedthrough.md |
+| `make datasheet` | equilibrium (operating point at leakage equilibrium, gates' time constant), longhold (recalibration interval and strong inversion at 27, 50 and 85 °C), psrr, the curves' runs (linearity, bandwidth, startup, thdamp) and am1m at three corners (`make datasheet-am`) | doc/characterisation.md, the datasheet's AM line table and its PNGs |
 | `make supply` | supply (the power bench with the current of every device on a leaf's VDD port saved) at tt_1v80_27c | doc/supply.md and the datasheet's supply-current table |
 | `make iref` | multiply, startup and power at IREF of 0.8, 1.0 and 1.2 µA at three corners (`--at iref_current=...`), and bandwidth at ss_1v62_0c, 85 °C | doc/iref.md and two rows of the datasheet's characterisation table |
 | `make layout-png` | draws the core and writes its picture | doc/dtm_core_layout.png |
@@ -233,6 +234,7 @@ analysed.
 | `ktemp.tcl K_0C K_27C K_85C` | k_shift_db, the larger in magnitude of the shifts at 27 and 85 °C from K at 0 °C |
 | `k4.tcl OPP OPM OMP OMM A B` | k_per_v = (OPP − OPM − OMP + OMM)/(4AB) |
 | `feedthrough.tcl FILE TIMECOL OUTCOL TSTART` | sideband_mv, carrier_mv, modulation_mv, carrier_dbc and modulation_dbc over one 100 µs period from TSTART |
+| `am.tcl FILE TIMECOL OUTCOL TSTART FC FM FMAX` | sideband_mv (the mean of the lines at FC ± FM), spur_dbc and spur_khz (the largest other line from FM to FMAX, DC left out), and carrier_dbc, second_dbc, low3_dbc, high3_dbc, twofm_dbc at FC, 2 FC, FC − 3 FM, FC + 3 FM and 2 FM, over the whole periods of FM from TSTART |
 
 The -3 dB point is interpolated linearly in dB against log frequency, and with -atleast a gain
 that never falls 3 dB gives the highest frequency as a lower bound.

@@ -177,6 +177,18 @@ the full scale, where the output reaches 0.8 V:
 
 ![THD against amplitude](thd_amplitude.png)
 
+An amplitude modulator after the one in the FGMOS multiplier paper (section 5), at full scale:
+a 200 mV-peak 1 MHz carrier on V1 and a 200 mV-peak 50 kHz modulation on V2, both balanced,
+applied after DONE (bench am1m). The lines are taken over two modulation periods and given
+against the mean of the two sidebands. The project's row am_spur holds the largest other line
+up to 3 MHz at −40 dBc or less at the three corners. The carrier line comes from the drawn
+core's wiring and is near −105 dBc on the core's schematic.
+
+<!-- AM: written by char/am.tcl from `make datasheet-am` -->
+<!-- /AM -->
+
+![AM spectrum at 1 MHz](am_spectrum.png)
+
 Calibration after the supply ramp at tt_1v80_27c (startup bench, extracted core):
 
 ![Calibration](calibration.png)

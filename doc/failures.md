@@ -402,3 +402,48 @@ dac_outputs_swapped did not apply ("1 out of 1 hunk FAILED"), because its contex
 named NBA on xbias and xota in dtm_top. Fix: the context follows the present top level. In a
 patched copy, startup at tt_1v80_27c then gives a trimmed offset of 171 mV, so the row
 offset_trimmed catches the fault again.
+
+## AM at 1 MHz: spurs from the amplifier, not from the core
+With a 200 mV-peak 1 MHz carrier on V1 and a 200 mV-peak 50 kHz modulation on V2 (bench am1m,
+extracted core), the circuit before this change gave a 2 MHz line of −22.2 dBc at tt_1v80_27c
+(`signoff sim … am1m --corner tt_1v80_27c`), −24.8 dBc at ss_1v62_0c and −18.9 dBc at
+ff_1v98_85c, with lines at 1.9, 2.1 and 2.95 MHz between −25 and −30 dBc. The plan blamed the
+squares' common part, which reaches OUTX and OUTY through the mirrors' pole as a common-mode
+current at 2 fc, and the amplifier's CMRR at 2 MHz. A rerun of the tt deck with OUTX, OUTY,
+TAP and VREFD saved showed otherwise:
+
+- OUTX − OUTY held the 2 MHz line at −58.9 dBc of its own sidebands, so the core's difference
+  is clean. The common mode (OUTX + OUTY)/2 did carry 0.82 mV at 2 MHz.
+- An AC run of the amplifier in its loop (core in reset, current driven into OUTX and OUTY)
+  gave 0.04 V/V from that common mode to VOUT at 2 MHz, which is 0.03 mV against the 14.4 mV
+  found. The CMRR path is real but 50 dB too small to matter.
+- Three times the second stage's current (MP2 at 24 fingers, scratch variant) took the 2 MHz
+  line from −22.2 to −44.2 dBc at tt. The cause is the class-A second stage: 2 pF at 1 MHz and
+  0.4 V needs 5 µA peak, and MN2, biased at 5.7 µA, fell to 0.1 µA at the positive peaks. The
+  loop gain of about 2 at 1 MHz cannot correct that even-order distortion.
+
+**Fix 1, class-AB second stage.** MP2 (eight 8/8 fingers on PB) became MP2B, twenty 1/1 fingers
+whose gate PG is quasi-floating: CB couples DB to it above about 120 kHz, and 1 MΩ holds its DC
+at the gate of a one-finger diode MPD. A first try held PG at PB through the resistor with MP2B
+at L = 1. Its idle current was then 0.6 µA at ss_1v62_0c and 30 µA at ff_1v98_85c, because an
+L = 1 device is no copy of the 8/8 diode. MPD is therefore fed by MNC, a one-finger copy of
+the load mirror, and MP2B copies MPD, so the stage idles at 7.4–7.6 µA at the three corners.
+Another try put four or eight 8/8 fingers on PG, which needed a CB of several pF and made
+the loop ring (sidebands of 220–270 mV). With the class-AB stage the 2 MHz line fell to
+−42 dBc at tt, but a line at 2.95 MHz (3 fc − fm) stayed near −40.5 dBc at every corner.
+
+**Fix 2, degenerated pairs.** Near 1 MHz the loop leaves tens of mV across both input pairs, and
+their tanh compression modulates the loop gain with the signal. That makes a third-order line.
+Ten kΩ in each source took it below −45 dBc at tt, but the dynamic range bench's noise deck gave
+1364 µV in band against 1275 µV with the resistors shorted. That cost the dynamic range row
+0.5 dB. With 20 kΩ the bandwidth fell to 1.1–1.2 MHz at ss_1v62_0c, 85 °C, because the pairs'
+gm halved, until CC shrank. The pairs now have 5 kΩ. The mirror's degeneration went from 10 to
+20 kΩ, because the mirror devices were the amplifier's largest noise, and CC (8.35 µm)
+and RZ (350 kΩ) were set again so that the bandwidth and the phase margin stay at or above their
+figures before the change.
+
+**Left as it is.** The carrier line at 1 MHz, −43 to −45 dBc, comes from the drawn core. With the
+core's schematic it is −104.8 dBc at ff_1v98_85c (`signoff sim signoff/multiplier.toml am1m
+--corner ff_1v98_85c --schematic`). A wiring capacitance that is not mirrored between the V1
+and V2 nets and the gates must leak V1 into one side. The row is met without a redraw, so the
+core was not changed.
