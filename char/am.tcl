@@ -67,14 +67,14 @@ set f [open $gp w]
 puts $f "set terminal pngcairo size 640,400 font ',9'"
 puts $f "set output '$png'"
 puts $f "set grid"
-puts $f "set title 'AM product at tt\\_1v80\\_27c: 1 MHz carrier on V1, 50 kHz on V2, 200 mV peak each (extracted core)'"
+puts $f "set title 'AM at tt\\_1v80\\_27c, 1 MHz on V1 and 50 kHz on V2 (extracted core)'"
 puts $f "set xlabel 'frequency (kHz)'"
 puts $f "set ylabel 'line against the mean sideband (dBc)'"
 puts $f "set xrange \[0:3050\]"
 puts $f "set yrange \[-100:5\]"
 puts $f "set arrow from 0,-40 to 3050,-40 nohead dashtype 2 linecolor rgb 'red'"
 puts $f "set label 'am\\_spur limit, -40 dBc' at 2000,-37 textcolor rgb 'red'"
-puts $f "plot '$data' using 1:2 with impulses linewidth 2 notitle"
+puts $f "plot '$data' using 1:(-100):(0):(\$2 + 100) with vectors nohead linewidth 2 notitle"
 close $f
 exec gnuplot $gp
 puts "am: wrote $png"

@@ -6,8 +6,8 @@ power-up by a 6-bit trim and a successive-approximation search, under 150 µW. I
 4·V1·V2 = (V1+V2)² − (V1−V2)² with two square-law squarers of nfet_01v8 pairs whose gates are
 quasi-floating behind cap_mim_m3_1 attenuators, reset to a bias VG at power-up, and have no
 bleed resistor. The squarers' currents are cross-summed into diode-connected pfet_01v8 loads;
-a two-stage Miller differential-difference amplifier with a gain of 9.25 set by a
-res_high_po divider drives VOUT. The core is drawn (`layout/dtm_core.tcl`, Magic) and every
+a two-stage Miller differential-difference amplifier with a class-AB output stage and a gain
+of 9.25 set by a res_high_po divider drives VOUT. The core is drawn (`layout/dtm_core.tcl`, Magic) and every
 sign-off row runs on its extracted netlist.
 
 ```

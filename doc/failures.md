@@ -447,3 +447,28 @@ core's schematic it is −104.8 dBc at ff_1v98_85c (`signoff sim signoff/multipl
 --corner ff_1v98_85c --schematic`). A wiring capacitance that is not mirrored between the V1
 and V2 nets and the gates must leak V1 into one side. The row is met without a redraw, so the
 core was not changed.
+
+The 20 kΩ in the mirror costs headroom at one crossing. At ff_1v62_85c (`make crossings`) DA sits
+30 mV higher, M2A keeps 34 mV over Vdsat, and K is 10.62 /V against 10.11 /V before. Two scratch
+variants on the run folders of the sign-off run tried to win it back:
+
+- 10 kΩ in the mirror with 2.5 kΩ in the pairs' sources and CC of 8.5 µm: the output noise in
+  band matched the design before this change (1277 µV), M2A kept 65 mV at the crossing and K was
+  10.20 /V. But the phase margin at ss_1v62_0c fell to 57.3 deg (UGF 4.6 MHz), and the largest
+  AM line at ff_1v98_85c rose to −40.9 dBc.
+- MNA and MNB at 64/4 with 20 kΩ: M2A kept 69 mV and K was 10.21 /V, but the phase margin at
+  ff_1v98_85c fell to 61.5 deg and the 2 MHz line at ff_1v98_85c rose to −38.9 dBc.
+
+Neither kept every row's margin, so the design stays at 20 kΩ and the crossing's K stands as a
+figure of `doc/crossings.md`.
+
+The class-AB stage costs supply rejection. PSRR at 10 kHz (`make datasheet-psrr`) fell from
+43.9, 44.4 and 39.2 dB to 37.2, 35.7 and 40.5 dB at tt_1v80_27c, ss_1v62_0c and ff_1v98_85c.
+With CB removed (scratch variant at tt) it is 51.3 dB, so the ripple comes in through the
+coupling: PG follows VDD only through RB, while CB holds it towards DB, so MP2B's Vsg carries
+part of the ripple and the loop moves DB by 0.9 mV (0.09 mV without CB) to undo it. A smaller
+CB helps (42.2 dB at 16 x 16 µm, 45.1 dB at 12 x 12 µm) but lets the 2 MHz line at ff_1v98_85c
+back up to −39.0 and −35.7 dBc. RB of 2 MΩ gave 56–58 dB at tt and ss but 36.1 dB at ff, a
+cancellation that moves with the corner. A dummy CB from PD to DA made it worse (35.2 dB) and
+took the bandwidth to 1.50 MHz. The design keeps CB at 24 x 24 µm and RB at 1 MΩ, and the
+datasheet gives the lower PSRR. The specification sets no PSRR limit.
