@@ -34,8 +34,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        (dtm_core). The FSM clears a bit when Q = 1 (VOUT > VREF).
      - multiply prints the four full-scale outputs at every corner (rows k_typical,
        k_corners). startup's search runs at three corners and over ten mismatch samples.
-     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.89 /V at tt.
-       Trimmed offset within 3.8 mV over the samples. The FSM bench checks the nearest code
+     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.93 /V at tt.
+       Trimmed offset within 4.2 mV over the samples. The FSM bench checks the nearest code
        for offsets of both signs (``make fsm``: 0 failures). A clone of the project whose
        rtl/dtm_cal.sv reads Q inverted in both TRIM updates of S_READ fails every one of the
        2673 calibrations (``tclsh benches/fsm.tcl`` with SIGNOFF_DIR set, 2026-12-25); it is
@@ -51,8 +51,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        probes name devices), at the three corners and two crossings. linearity at every
        corner and crossing.
      - 150 mV at ss_1v62_0c and at ss_1v62_0c_rclow against a rule of 70 mV
-       (``make headroom`` of 2026-12-25, schematic). Linearity error 0.69 % at worst
-       (ss_1v62_0c), 1.50 % at the crossing ff_1v62_85c (``make crossings``).
+       (``make headroom`` of 2026-12-25, schematic). Linearity error 0.72 % at worst
+       (ss_1v62_0c), 1.11 % at the crossing ff_1v62_85c (``make crossings``).
    * - R3
      - C1 = C2 = k CT with k = 0.5 leaves nothing for CB, the MOS gate and the switch. A real
        k is 0.45 at most, and K fell to 7-9 /V.
@@ -61,7 +61,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        counted in CT.
      - multiply (row k_typical), and the model bench's fit of the core alone with its bias
        and DAC, whose a11 times the amplifier's gain is the model's K (row model_k_error).
-     - K 9.89 /V at tt (limit 9.5-10.5), extracted core. The block fit gives 9.84 /V, 0.51 %
+     - K 9.93 /V at tt (limit 9.5-10.5), extracted core. The block fit gives 9.88 /V, 0.51 %
        from the whole circuit.
    * - R4
      - Megaohm res_high_po feedback arms at the amplifier's inputs, with the kit's end
@@ -72,7 +72,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        is set by a divider on VOUT with a 40 kohm tap and a 100 fF lead capacitor.
      - stability (loop gain by Middlebrook's double injection, the kit's resistor model) at
        three corners (row amp_phase_margin). bandwidth at ss, 85 C.
-     - Phase margin 65.6-78.4 deg. Bandwidth 1.89 MHz (limit 1.5 MHz).
+     - Phase margin 66.5-72.4 deg. Bandwidth 1.96 MHz (limit 1.5 MHz).
    * - R5
      - VREF on a 450 kohm string tap with 0.3 pF dipped 65-150 mV at each clock edge while
        VOUT with 2 pF dipped 15-30 mV, so the search trimmed to a corrupted threshold.
@@ -81,7 +81,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        of the source resistances still turned the common kick into a differential one.
      - startup at every corner prints kick_vout_mv and kick_vref_mv around the first decision
        (rows offset_trimmed, offset_trimmed_mismatch).
-     - Trimmed offset within 0.8 mV at the three corners.
+     - Trimmed offset within 1.9 mV at the three corners.
    * - R6
      - A set-compare-keep search leaves up to 1 LSB on one side. The LSB grows by 25 % at
        85 C with a fixed unit current, and the DAC's DNL had no budget. The sum reached
@@ -91,9 +91,9 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        I0 replica (NBD). Units of 25 um2 hold the DNL.
      - dacstep at every corner and over ten samples (rows trim_dnl, trim_span_low,
        trim_span_high). startup (rows offset_trimmed, offset_trimmed_mismatch).
-     - DNL 0.22 LSB at worst over the samples. Span -158 and +154 mV at worst (ss_1v62_0c),
-       -152 and +147 mV at the crossing ss_1v62_85c (``make crossings``). Trimmed offset
-       within 3.8 mV.
+     - DNL 0.22 LSB at worst over the samples. Span -159 and +154 mV at worst (ss_1v62_0c),
+       -153 and +148 mV at the crossing ss_1v62_85c (``make crossings``). Trimmed offset
+       within 4.2 mV.
    * - R7
      - The kit gives all four gates equal junction leakage and draws only Vt mismatch, so the
        cross-summing cancels the droop and the hold row reads about 0 for any design.
@@ -104,7 +104,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        ff_1v98_85c.
      - hold at ff_1v98_85c, nominal and ten samples (rows offset_drift,
        offset_drift_mismatch).
-     - -2.70 mV nominal, -2.81 mV in the worst sample (limit 5 mV). The nominal case alone
+     - -2.73 mV nominal, -2.85 mV in the worst sample (limit 5 mV). The nominal case alone
        reads about 0.
    * - R8
      - With the switch gates at 0 V the only restoring path conducts about 0.45 V below VG,
@@ -115,7 +115,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        the IP is recalibrated at least every 1 ms at 85 C.
      - holdsine (row offset_drift_sine), holdlin (row linearity_after_hold), hold's
        k_end_nominal_per_v and k_end_stress_per_v.
-     - Mean drift 0.54 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
+     - Mean drift 0.55 mV at worst over 1 ms with 200 mV sines. Linearity and K after the
        millisecond at ff_1v98_85c equal their values before it. The equilibrium operating point and the long hold record
        are in the datasheet's characterisation (D3).
    * - R9
@@ -128,7 +128,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        VG, and the drop on RVG above them is a resistor ratio times a Vgs, so it neither
        follows the resistor corner nor stays fixed over temperature.
      - ktemp at the three corners, whole circuit at 0, 27 and 85 C (row k_temperature).
-     - -0.06 to +0.06 dB (limit 1 dB).
+     - +0.08 to +0.12 dB (limit 1 dB).
    * - R10
      - Diode loads that carry four times the peak signal current swing at most Vov_p/4
        differentially, so an amplifier gain of 2 gives K of about 2 /V.
@@ -136,7 +136,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - Amplifier gain 9.25, set by the divider of dtm_rnet (18.5 units over 2), with the loads
        at 4.0 µA a side, four times the 1 µA peak signal current.
      - multiply, linearity, bandwidth.
-     - K 9.89 /V. Linearity error 0.69 % at worst. Bandwidth 1.89 MHz.
+     - K 9.93 /V. Linearity error 0.72 % at worst. Bandwidth 1.96 MHz.
    * - R11
      - Any DC input while RSTG is high is stored on the gates and nulled as offset, so a bench
        that applies V2 before DONE measures a wrong K.
@@ -158,7 +158,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        gone from dtm_core.
      - holdsine: V1 = V2 = 200 mV-peak 10 kHz sines for 1 ms after DONE, clock stopped,
        gmin = 1e-15 S, at every corner (row offset_drift_sine, limit 5 mV).
-     - 0.54 mV at worst (ff_1v98_85c).
+     - 0.55 mV at worst (ff_1v98_85c).
    * - S2
      - At ff_1v98_85c each gate leaks 0.36 pA to the substrate through its switch's junction.
        A 1 pS off channel supplies that only some 78 mV below VG, and with the channel fully
@@ -170,8 +170,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        bench's stress case sets that interval against the 5 mV hold limit.
      - hold's stress case and its K after the millisecond. holdlin: the 9 x 9 grid from
        1.06 ms, clock stopped, gmin = 1e-15 S (row linearity_after_hold, limit 3 %).
-     - -2.70 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
-       the millisecond 0.56 %. The interval at 27 and 50 C is in the datasheet (``make
+     - -2.73 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
+       the millisecond 0.55 %. The interval at 27 and 50 C is in the datasheet (``make
        datasheet-longhold``).
    * - D1
      - The layout drew CB as one 11 x 11 um unit while the schematic has 7.6 x 7.6 um. netgen
@@ -187,8 +187,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        ss, 85 C.
      - LVS matches (``signoff run signoff/dtm_core.toml``). The extraction lowered K at tt from
        the schematic's value to 9.79 /V with G = 11.5. G went to 11.75, and then to 9.25 with the
-       loads' lower current of the power cut. K at tt is 9.89 /V on the extracted core.
-       Bandwidth 1.89 MHz.
+       loads' lower current of the power cut. K at tt is 9.93 /V on the extracted core.
+       Bandwidth 1.96 MHz.
    * - D2
      - The FSM's bench runs five clock edges with RST_N unknown before asserting it. The
        synchroniser fills with ones, the unknown state reaches the default branch, and that
@@ -229,9 +229,9 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        range, and the bench prints which limit set the top amplitude.
      - dynrange's printed limit and figure (stretch row dynamic_range).
      - The model is fitted over V1 of ±600 mV, past the output swing. The top amplitude is the
-       1 % THD point, 388-481 mV over the corners, set by the curvature at tt and ss and by the
-       swing at ff. dr_db 52.8-53.7 dB with the noise over the 1.5 MHz signal band, met, and
-       48.2-48.7 dB with the noise to 100 MHz (dynrange, noise on the extracted core).
+       1 % THD point, 392-485 mV over the corners, set by the curvature at tt and ss and by the
+       swing at ff. dr_db 52.8-53.8 dB with the noise over the 1.5 MHz signal band, met, and
+       47.4-47.9 dB with the noise to 100 MHz (dynrange, noise on the extracted core).
    * - D5
      - The AM spur was the largest tone other than the sidebands, which includes DC, so 1 mV
        of residual offset against 0.2 V sidebands reads -46 dBc. The model holds no linear

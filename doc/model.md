@@ -78,7 +78,7 @@ terms that the model omits leave the fitted ones unchanged and show in the fit's
 The fifth-order terms are needed because the six terms of a cubic fit over ±600 mV bend K at
 the full-scale points by 1.2 % (Design failures met, "model fit: a cubic over ±600 mV").
 Because V2 spans only ±200 mV, c13 and c33 are not well separated, and only the combination
-c13 + c33·v1² is meaningful. K itself is the slope at the origin, so it lies 0.3 to 1.3 % above
+c13 + c33·v1² is meaningful. K itself is the slope at the origin, so it lies 0.4 to 1.3 % above
 the model's K at the four full-scale points.
 
 ## Figures
@@ -89,9 +89,9 @@ column from the model or its fit.
 
 | Corner | k (1/V) | K, model (1/V) | K, transistors (1/V) | k_error_pct | c31 (1/V³) | c13 (1/V³) | c51 (1/V⁵) | c33 (1/V⁵) | a10 (mV/V) | A | fp (MHz) | Swing (V) | am_spur_dbc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 9.951 | 9.837 | 9.887 | 0.51 | −2.80 | −5.14 | −0.08 | 127.1 | 6.7 | −8.79 | 6.26 | +0.845, −0.887 | −43.4 |
-| ss_1v62_0c | 10.05 | 10.01 | 10.10 | 0.87 | −1.96 | −3.58 | −3.50 | 119.0 | 5.9 | −8.94 | 7.07 | +0.768, −0.801 | −44.6 |
-| ff_1v98_85c | 9.822 | 9.699 | 9.731 | 0.32 | −3.11 | −3.72 | −0.02 | 94.0 | 7.3 | −8.64 | 4.98 | +0.912, −0.966 | −42.4 |
+| tt_1v80_27c | 9.999 | 9.884 | 9.934 | 0.51 | −2.82 | −5.17 | −0.08 | 127.7 | 6.7 | −8.83 | 6.78 | +0.858, −0.889 | −43.4 |
+| ss_1v62_0c | 10.08 | 10.04 | 10.11 | 0.66 | −1.96 | −3.59 | −3.51 | 119.3 | 5.9 | −8.96 | 7.20 | +0.779, −0.802 | −44.6 |
+| ff_1v98_85c | 9.932 | 9.807 | 9.842 | 0.35 | −3.15 | −3.76 | −0.02 | 95.0 | 7.4 | −8.74 | 5.81 | +0.931, −0.970 | −42.4 |
 
 The limit on `k_error_pct` is 5 % at each corner. The largest residual of the core's fit is
 0.75 to 1.13 mV at the core's output (6.5 to 10 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
@@ -127,23 +127,23 @@ the top amplitude against the noise's rms in the band.
 
 | Corner | Noise to 1.5 MHz (mV rms) | Noise to 100 MHz (mV rms) | Top amplitude (mV) | Set by | THD without the clip (%) | dr_db | dr_total_db |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.26 | 2.24 | 429 | curvature (1 % THD point) | 1.03 | 53.7 | 48.7 |
-| ss_1v62_0c | 1.27 | 2.16 | 388 | curvature (1 % THD point) | 0.79 | 52.8 | 48.2 |
-| ff_1v98_85c | 1.46 | 2.48 | 481 | output swing | 0.38 | 53.1 | 48.5 |
+| tt_1v80_27c | 1.27 | 2.48 | 435 | curvature (1 % THD point) | 1.06 | 53.8 | 47.9 |
+| ss_1v62_0c | 1.28 | 2.41 | 392 | curvature (1 % THD point) | 0.80 | 52.8 | 47.4 |
+| ff_1v98_85c | 1.47 | 2.71 | 485 | output swing | 0.38 | 53.3 | 47.9 |
 
 From the dynrange bench of the CI run of 2026-12-25 at tt_1v80_27c and `signoff sim
 signoff/multiplier.toml dynrange --corner ss_1v62_0c,ff_1v98_85c --samples 0` of the same day, noise on
 the extracted core with the other blocks schematic, THD from the model. The stretch row
 (50 dB at tt_1v80_27c) is met in the signal band. With no filter after VOUT it is not, at
-48.7 dB. The noise is nearly white up to fp: with the band taken to fp, as the bench did
+47.9 dB. The noise is nearly white up to fp: with the band taken to fp, as the bench did
 before, the CI run of 2026-12-25 on the bias before this round's power cut gave 1.95 mV rms at tt_1v80_27c, and the same deck rerun by
 hand from 100 kHz gave 1.86 mV. A lower noise therefore needs more current in the core or a
 lower pole.
 
 The whole circuit confirms the model's 1 % point. `signoff sim char/datasheet.toml thdamp
---corner tt_1v80_27c --samples 0 --at amp=0.40,0.42,0.44,0.46 -j 4` (extracted core,
-2026-12-25) gives a THD of 0.57 %, 0.56 %, 1.30 % and 2.81 %, so the transistors reach 1 % near
-434 mV (interpolated) against the model's 437 mV.
+--corner tt_1v80_27c --samples 0 --at amp=0.40,0.42,0.44,0.46 -j 3` (extracted core,
+2026-12-25) gives a THD of 0.64 %, 0.63 %, 1.10 % and 2.35 %, so the transistors reach 1 % near
+436 mV (interpolated) against the model's 435 mV.
 
 The poly resistors of the divider do make noise in this kit's models: `.noise` on dtm_rnet alone
 (driven at VOUT, output at TAP) gives 26 nV/√Hz at 10 kHz at tt_1v80_27c, schematic.
