@@ -48,11 +48,12 @@ record::splice $doc AM [list \
     "" "| Line | [join $corners { | }] |" "|---|---|---|---|" {*}$rows]
 puts "am: wrote the line table into $doc"
 
-# plot the spectrum at tt_1v80_27c, every line on the 50 kHz grid up to 3 MHz
+# plot the spectrum at tt_1v80_27c, every line on the 50 kHz grid up to 3 MHz, against the
+# mean sideband that meas/am.tcl printed for that run
 set record [file join $sheet am1m spec am1m tt_1v80_27c am1m.txt]
 set table [meas::read_table $record]
 set spectrum [meas::line_spectrum [meas::column $table time] [meas::column $table vo] 5e4 60e-6 3e6]
-set sideband [expr {([dict get $spectrum 950000.0] + [dict get $spectrum 1050000.0]) / 2.0}]
+set sideband [expr {1e-3 * [dict get $runs tt_1v80_27c sideband_mv]}]
 set plots [file join $sheet plots]
 file mkdir $plots
 set data [file join $plots am_spectrum.dat]

@@ -39,6 +39,15 @@ proc samples {rundir bench names} {
     list $rows $values
 }
 
+# Write one row a sample, in the order of the samples, under the table's HEAD.
+proc sample_table {f head rows} {
+    puts $f $head
+    puts $f "|[string repeat ---| [expr {[llength [split $head |]] - 2}]]"
+    foreach row [lsort -integer -index 0 $rows] {
+        puts $f "| [join [lmap v $row {format %.4g $v}] { | }] |"
+    }
+}
+
 # Write the mean, sigma and worst (largest) of each figure as a table.
 proc spread_table {f values names labels} {
     puts $f "| Figure | Mean | Sigma | Worst |"
@@ -63,11 +72,7 @@ puts $f "The whole circuit on transistors (dtm_core extracted, the other blocks 
     sample is a fixed-seed mismatch draw. The record is written by `make feedthrough`, which\
     runs\n"
 puts $f "    $command\n"
-puts $f "| Sample | Carrier (mV) | Carrier (dBc) | Modulation (mV) | Modulation (dBc) | Sideband (mV) |"
-puts $f "|---|---|---|---|---|---|"
-foreach row [lsort -integer -index 0 $rows] {
-    puts $f "| [join [lmap v $row {format %.4g $v}] { | }] |"
-}
+sample_table $f "| Sample | Carrier (mV) | Carrier (dBc) | Modulation (mV) | Modulation (dBc) | Sideband (mV) |" $rows
 puts $f ""
 spread_table $f $values {carrier_dbc modulation_dbc} {"Carrier (dBc)" "Modulation (dBc)"}
 
@@ -78,11 +83,7 @@ puts $f "The bench am1m takes a 200 mV-peak 1 MHz carrier on V1 and a 200 mV-pea
     largest up to 3 MHz other than the sidebands and DC, the figure of the row am_spur. The\
     same ten samples are run by\n"
 puts $f "    $command1m\n"
-puts $f "| Sample | Carrier (dBc) | 2 MHz (dBc) | Largest line (dBc) | At (kHz) | Sideband (mV) |"
-puts $f "|---|---|---|---|---|---|"
-foreach row [lsort -integer -index 0 $rows1m] {
-    puts $f "| [join [lmap v $row {format %.4g $v}] { | }] |"
-}
+sample_table $f "| Sample | Carrier (dBc) | 2 MHz (dBc) | Largest line (dBc) | At (kHz) | Sideband (mV) |" $rows1m
 puts $f ""
 spread_table $f $values1m {carrier_dbc second_dbc spur_dbc} \
     {"Carrier (dBc)" "2 MHz (dBc)" "Largest line (dBc)"}
