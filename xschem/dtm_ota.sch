@@ -16,7 +16,7 @@ With the bulks at VDD the body effect holds S2 near 0.75 V while TAP sits at 80 
 RS1A-RS2B (5 kohm, 2/30) degenerate the four sources. Near 1 MHz the loop leaves tens of mV across both pairs,
 and their tanh compression made a line at 3 fc - fm in an AM product. Larger resistors cost input noise.} 40 325 0 0 0.15 0.15 {}
 T {Load mirror MNA and MNB (lvt 32/4, 3 uA) holds DA low enough that pair 2 keeps 100 mV over Vdsat at ff_1v98_85c.
-With 128 um2 and the RDA/RDB degeneration its Vt mismatch reaches VOUT at about 9 mV per mV (24 without).
+With 128 um2 its Vt mismatch reached VOUT at 24 mV per mV undegenerated; gm R = 1.6 should bring that to about 9 (not simulated).
 Its gate, 1.3 pF with MNC, puts a pole-zero doublet above the crossing.} 40 815 0 0 0.15 0.15 {}
 T {Stage 2 is class AB. MN2 (lvt 12/1) pulls and MP2B (twenty 1/1 pfet fingers) pushes, because 2 pF at 1 MHz and 0.4 V takes 5 uA peak:
 as class A on the same current, MN2 fell to 0.1 uA at the peaks and put the 2 MHz line of an AM product at -22 dBc.
@@ -30,7 +30,7 @@ and the closed-loop bandwidth near 1.96 MHz at ss, 85 C. RZ of 350 kohm puts its
 T {Estimated wire loads} 1420 1305 0 0 0.15 0.15 {}
 T {Estimated wire loads} 1420 1755 0 0 0.15 0.15 {}
 T {Mirror degeneration RDA and RDB, 20 kohm (1/60): gm R = 1.6 divides the mirror's offset and noise current by 2.6,
-and the 60 mV drop is what pair 2's headroom at ff_1v98_85c allows. The two mirror devices were the amplifier's largest
+and the 60 mV drop leaves pair 2 100 mV over Vdsat at ff_1v98_85c but only 34 mV at the crossing ff_1v62_85c, where K rises 5 %. The two mirror devices were the amplifier's largest
 noise at 10 kohm. The kit models no resistor mismatch, so the resistors' own share of the offset is not simulated.} 20 1715 0 0 0.15 0.15 {}
 C {iopin.sym} -200 -800 0 0 {name=P1 lab=VDD}
 C {iopin.sym} -200 -780 0 0 {name=P2 lab=VSS}
