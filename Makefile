@@ -16,7 +16,8 @@ RTL        := rtl/dtm_cal.sv rtl/dtm_cal_cosim.sv
 DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
-        fsm flow crossings headroom mismatch mismatch-startup mismatch-multiply mismatch-hold common-mode feedthrough \
+        fsm flow crossings headroom mismatch mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply \
+        mismatch-hold common-mode feedthrough \
         datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves datasheet-am supply iref
 all: netlist cosim model
 
@@ -166,13 +167,23 @@ keep_printout = set -o pipefail; $(1) --out $(2) 2>&1 | tee $(3).part; \
 
 # Each printout ends with the tool's exit status; the table's generator fails on a run that
 # left no figure, so a failed sample is recorded, never dropped.
-mismatch: mismatch-startup mismatch-multiply mismatch-hold
+mismatch: mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply mismatch-hold
 	tclsh char/mismatch.tcl build/mismatch doc/mismatch.md
 
 mismatch-startup: netlist cosim model layout
 	@mkdir -p build/mismatch
 	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
 	  -j $(PARALLEL),build/mismatch/startup,build/mismatch/startup)
+
+mismatch-startup-ss: netlist cosim model layout
+	@mkdir -p build/mismatch
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner ss_1v62_0c --samples $(SAMPLES) \
+	  -j $(PARALLEL),build/mismatch/startup_ss,build/mismatch/startup_ss)
+
+mismatch-startup-ff: netlist cosim model layout
+	@mkdir -p build/mismatch
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner ff_1v98_85c --samples $(SAMPLES) \
+	  -j $(PARALLEL),build/mismatch/startup_ff,build/mismatch/startup_ff)
 
 mismatch-multiply: netlist cosim model layout
 	@mkdir -p build/mismatch

@@ -18,6 +18,7 @@ vs2n s2n 0 0.9
 .control
 set num_threads=1
 save vdd vout vref done rstg cmpen clkc q trim5 trim4 trim3 trim2 trim1 trim0
+save xdut.vg xdut.xcore.ga1 xdut.xcore.ga2 xdut.xcore.gb1 xdut.xcore.gb2
 tran 5n 60u 0 20n
 
 * find DONE, the release of the gates and the first trial
@@ -26,6 +27,18 @@ let vo = v(vout) - v(vref)
 meas tran t_done when v(done)=vh rise=1
 meas tran t_rstg when v(rstg)=vh fall=1
 meas tran t_trial1 when v(cmpen)=vh rise=1
+
+* take the largest gap between a gate and its reset level 10 ns before RSTG falls
+let t_gap = t_rstg - 10n
+meas tran vg_at find v(xdut.vg) at=$&t_gap
+let gap = 0
+foreach g ga1 ga2 gb1 gb2
+  meas tran v_$g find v(xdut.xcore.$g) at=$&t_gap
+  let gap_$g = abs(v_$g - vg_at)
+  if gap_$g gt gap
+    let gap = gap_$g
+  end
+end
 
 * average the offset at the reset code over the microsecond before the first trial
 let t_untrimmed_from = t_trial1 - 1.05u
@@ -66,7 +79,8 @@ let offset_untrimmed_mv = 1e3 * vo_un
 let offset_trimmed_mv = 1e3 * vo_tr
 let kick_vout_mv = 1e3 * kick_vout
 let kick_vref_mv = 1e3 * kick_vref
-print offset_untrimmed_mv offset_trimmed_mv kick_vout_mv kick_vref_mv
+let gate_gap_mv = 1e3 * gap
+print offset_untrimmed_mv offset_trimmed_mv kick_vout_mv kick_vref_mv gate_gap_mv
 echo "done_cycles = $&cycles"
 echo "trim_code = $&code"
 

@@ -13,6 +13,7 @@ set plan {
                                             {lsb_mv {} mV} {dnl_max_lsb {} LSB}}
     startup   {dtm_comp, dtm_cal, dtm_bias} {{offset_trimmed_mv offset_trimmed mV}
                                             {done_cycles done_cycles cycles}
+                                            {gate_gap_mv gate_gap mV}
                                             {offset_untrimmed_mv {} mV} {trim_code {} {}}}
 }
 

@@ -4,19 +4,32 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here record.tcl]
 source [file join [file dirname $here] meas meas.tcl]
 
-# bench, corner, log of one sample (under RUNDIR/BENCH/spec/BENCH/CORNER_sample_N), then
+# run, bench, corner, log of one sample (under RUNDIR/RUN/spec/BENCH/CORNER_sample_N), then
 # figure, row over the samples (empty: none), unit
 set plan {
-    startup tt_1v80_27c run.log {
+    startup startup tt_1v80_27c run.log {
         {offset_trimmed_mv offset_trimmed_mismatch mV}
         {offset_untrimmed_mv offset_untrimmed mV}
+        {gate_gap_mv gate_gap_mismatch mV}
         {done_cycles {} cycles}
         {trim_code {} {}}
     }
-    multiply tt_1v80_27c run.log {
+    startup_ss startup ss_1v62_0c run.log {
+        {offset_trimmed_mv offset_trimmed_ss mV}
+        {offset_untrimmed_mv offset_untrimmed mV}
+        {gate_gap_mv gate_gap_mismatch mV}
+        {trim_code {} {}}
+    }
+    startup_ff startup ff_1v98_85c run.log {
+        {offset_trimmed_mv offset_trimmed_mismatch mV}
+        {offset_untrimmed_mv offset_untrimmed mV}
+        {gate_gap_mv gate_gap_mismatch mV}
+        {trim_code {} {}}
+    }
+    multiply multiply tt_1v80_27c run.log {
         {k_per_v k_mismatch 1/V}
     }
-    hold ff_1v98_85c command.log {
+    hold hold ff_1v98_85c command.log {
         {drift_mv offset_drift_mismatch mV}
         {drift_nominal_mv {} mV}
         {drift_stress_mv {} mV}
@@ -36,24 +49,24 @@ set lines {}
 set notes {}
 set files {}
 set failed 0
-foreach {bench corner logname items} $plan {
-    set printout [file join $rundir $bench.txt]
+foreach {run bench corner logname items} $plan {
+    set printout [file join $rundir $run.txt]
     lappend files $printout
     if {[catch {record::text $printout} text]} {
-        lappend notes "The $bench run left no printout ($printout): not run."
+        lappend notes "The $bench run at $corner left no printout ($printout): not run."
         incr failed
         continue
     }
     set rows [record::rows $text]
 
     # samples: the count the tool printed with the row, else every sample folder
-    set folders [glob -nocomplain -directory [file join $rundir $bench spec $bench] ${corner}_sample_*]
+    set folders [glob -nocomplain -directory [file join $rundir $run spec $bench] ${corner}_sample_*]
     set count [llength $folders]
     if {[regexp -line "^row \\w+, .* at $corner sample \\d+; (\\d+) values from" $text -> n]} {
         set count [expr {max($count, $n)}]
     }
     if {$count == 0} {
-        lappend notes "The $bench run has no sample: not run."
+        lappend notes "The $bench run at $corner has no sample: not run."
         incr failed
         continue
     }
@@ -62,7 +75,7 @@ foreach {bench corner logname items} $plan {
     set values [dict create]
     set missing [dict create]
     for {set s 1} {$s <= $count} {incr s} {
-        set log [file join $rundir $bench spec $bench ${corner}_sample_$s $logname]
+        set log [file join $rundir $run spec $bench ${corner}_sample_$s $logname]
         set figures [expr {[file exists $log] ? [record::figures $log] : {}}]
         foreach item $items {
             set figure [lindex $item 0]
@@ -85,7 +98,7 @@ foreach {bench corner logname items} $plan {
         }
         if {[dict exists $missing $figure]} {
             set gone [dict get $missing $figure]
-            lappend notes "$bench, $figure: samples [join $gone {, }] left no figure (failed runs)."
+            lappend notes "$bench at $corner, $figure: samples [join $gone {, }] left no figure (failed runs)."
             incr failed
         }
         if {[llength $pairs] < 2} {

@@ -5,7 +5,8 @@ The table holds every failing case that the design reviews of dewtrim_multiplier
 its severity, the fix in the design (or the reason for none) and the test or run that covers
 it, with its result. R1 to R11 come from the first round, before any circuit was drawn. S1 and
 S2 come from a second round on the same design, and D1 to D5 from the round before the core's
-layout, the model and the logic views.
+layout, the model and the logic views. E1 comes from cases run on the whole circuit with the
+drawn core, outside the sign-off's rows, before the start-up gain trim.
 
 Severity is high where the design as it stood misses a limit of the specification at some
 corner, medium where a bench or row could pass a faulty design, and low where a reported
@@ -246,3 +247,19 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        transistors over ten samples at tt the carrier is -37.4 dBc on average and -29.2 dBc at
        worst (``make feedthrough``, extracted core). The datasheet lists the terms the model
        holds.
+   * - E1
+     - At ss_1v62_0c, 50 mismatch samples of startup left 8 trimmed offsets outside 10 mV
+       (-296.7 mV at worst) and the offset before trim spanned -467 to +343 mV. The minimum
+       nfet_01v8 reset switch, its source at VG and its body at VSS, sits at its threshold
+       there, and its Vt mismatch left gates up to 47 mV short of VG when RSTG fell. The
+       sign-off's samples at tt never showed it.
+     - High
+     - Reset switches of nfet_01v8_lvt, 0.42/0.5 um. Over 50 samples at ss_1v62_0c a switch
+       alone conducts at least 28.8 uS at VG and 10.4 uS at VG + 90 mV, against 0.17 uS and
+       0.3 nS for the former switch. W is unchanged, so the floating-side junction and the
+       hold leakage are unchanged.
+     - startup prints gate_gap_mv (rows gate_gap at three corners, gate_gap_mismatch over ten
+       samples at tt, limit 1 mV) and row offset_trimmed_ss holds the trimmed offset over 50
+       samples at ss_1v62_0c. ``make mismatch`` runs startup over 100 samples at tt, ss and ff.
+       hold at ff_1v98_85c for the leakage.
+     - RESULT_E1

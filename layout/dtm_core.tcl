@@ -91,7 +91,8 @@ proc tap {kind x1 y1 x2 y2} {
 # (on the bottom for the switch).
 set squarer [device sky130_fd_pr__nfet_01v8 w 2.4 l 4 nf 1 m 1 guard 0 botc 0]
 set sink    [device sky130_fd_pr__nfet_01v8 w 18 l 8 nf 1 m 1 guard 0 botc 0]
-set switch  [device sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 m 1 guard 0 topc 0]
+set lsw 0.5
+set switch  [device sky130_fd_pr__nfet_01v8_lvt w 0.42 l $lsw nf 1 m 1 guard 0 topc 0]
 set pload   [device sky130_fd_pr__pfet_01v8 w 24 l 4 nf 1 m 1 guard 0 botc 0]
 set unit    [device sky130_fd_pr__cap_mim_m3_1 w 11 l 11 nx 1 ny 1]
 set cbcap   [device sky130_fd_pr__cap_mim_m3_1 w 7.6 l 7.6 nx 1 ny 1]
@@ -232,10 +233,12 @@ dict for {g j} $cbgap {
     place $switch MR_$g $xg $ysw
 
     # Bring source and drain up on metal2, the drain as far as the top track for every gate
-    rect metal1 [expr {$xg - 0.335}] [expr {$ysw - 0.055}] [expr {$xg - 0.105}] [expr {$ysw + 0.95}]
-    rect metal1 [expr {$xg - 0.90}] [expr {$ysw + 0.55}] [expr {$xg - 0.105}] [expr {$ysw + 0.95}]
-    rect metal1 [expr {$xg + 0.105}] [expr {$ysw - 0.055}] [expr {$xg + 0.335}] [expr {$ysw + 0.95}]
-    rect metal1 [expr {$xg + 0.105}] [expr {$ysw + 0.55}] [expr {$xg + 0.90}] [expr {$ysw + 0.95}]
+    set xi [expr {$lsw / 2.0 + 0.03}]
+    set xo [expr {$lsw / 2.0 + 0.26}]
+    rect metal1 [expr {$xg - $xo}] [expr {$ysw - 0.055}] [expr {$xg - $xi}] [expr {$ysw + 0.95}]
+    rect metal1 [expr {$xg - 0.90}] [expr {$ysw + 0.55}] [expr {$xg - $xi}] [expr {$ysw + 0.95}]
+    rect metal1 [expr {$xg + $xi}] [expr {$ysw - 0.055}] [expr {$xg + $xo}] [expr {$ysw + 0.95}]
+    rect metal1 [expr {$xg + $xi}] [expr {$ysw + 0.55}] [expr {$xg + 0.90}] [expr {$ysw + 0.95}]
     via via1 [expr {$xg - 0.70}] [expr {$ysw + 0.75}]
     via via1 [expr {$xg + 0.70}] [expr {$ysw + 0.75}]
     rect metal2 [expr {$xg - 0.85}] [expr {$ysw + 0.75}] [expr {$xg - 0.55}] [expr {$ycb + 0.25}]

@@ -9,7 +9,7 @@ T {Squarer halves, eight alike: W/L = 2.4/4 gives 2.6 uA each at Vov0 = 0.2 V, s
 T {Cross-summing mirrors: twins of the loads (24/4), so a copy of half a squarer lands on the other node at Vov_p = 0.17 V} 1290 80 0 0 0.15 0.15 {}
 T {Diode loads: 24/4 holds Vov_p near 0.17 V at I0 = 5.6 uA (headroom at ss_1v62_0c); 96 um2 keeps their offset near 6 mV sigma at VOUT} 1290 120 0 0 0.15 0.15 {}
 T {I0 sinks: 18/8 copy the bias replica at Vov about 0.09 V; long L for output resistance} 1290 1290 0 0 0.15 0.15 {}
-T {Reset switches: minimum size for least charge injection and leakage; the floating side is the drain} 300 1060 0 0 0.15 0.15 {}
+T {Reset switches: nfet_01v8_lvt 0.42/0.5 still conducts at VG + 90 mV over mismatch at ss_1v62_0c, where nfet_01v8 sits at its threshold; L = 0.5 has the lvt device's lowest threshold and spread; W = 0.42 keeps the floating-side junction, so the hold leakage stays} 300 1060 0 0 0.15 0.15 {}
 T {Attenuators: each input plate is four 11 x 11 um units, drawn so (k = C1/CT about 0.45); CB to VG stays 7.6 x 7.6 um} 300 1120 0 0 0.15 0.15 {}
 C {iopin.sym} 40 -100 0 0 {name=P1 lab=VDD}
 C {iopin.sym} 40 -60 0 0 {name=P2 lab=VSS}
@@ -40,10 +40,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 2650 950 0 0 {name=MSX1 L=8 W=18 nf=1 mult=1 ad="
 C {sky130_fd_pr/nfet_01v8.sym} 2750 950 0 0 {name=MSX2 L=8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 950 0 0 {name=MSY1 L=8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 950 0 0 {name=MSY2 L=8 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 150 0 1 {name=MRA1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 410 0 1 {name=MRA2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 670 0 1 {name=MRB1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 930 0 1 {name=MRB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 150 0 1 {name=MRA1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 410 0 1 {name=MRA2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 670 0 1 {name=MRB1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 930 0 1 {name=MRB2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=CA1v1a model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 150 0 0 {name=CA1v1b model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CA1v1c model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}

@@ -186,7 +186,7 @@ bench at one corner with `signoff sim signoff/multiplier.toml BENCH --corner tt_
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| startup | inputs at common mode through the whole run | offset_untrimmed_mv (reset code, the microsecond before the first trial), offset_trimmed_mv (10 µs from 5 µs after DONE), done_cycles, trim_code, kick_vout_mv and kick_vref_mv (within 300 ns of the first decision), and startup.txt for the plot |
+| startup | inputs at common mode through the whole run | offset_untrimmed_mv (reset code, the microsecond before the first trial), offset_trimmed_mv (10 µs from 5 µs after DONE), done_cycles, trim_code, kick_vout_mv and kick_vref_mv (within 300 ns of the first decision), gate_gap_mv (the largest gap between a squarer gate and VG 10 ns before RSTG falls), and startup.txt for the plot |
 | multiply | the four full-scale points (±200 mV on each input) from 45 µs, 10 µs each, averaged over the last 3 µs | out_pp_mv, out_pm_mv, out_mp_mv, out_mm_mv, k_per_v |
 | power | inputs at common mode, clock running after DONE | total_uw and idd_ua over 45–55 µs |
 | linearity | 9 × 9 grid over ±200 mV from 45 µs, 3 µs a point, averaged over the last 1 µs | error_pct, k_fit_per_v, offset_fit_mv (meas/surface.tcl) |
@@ -211,7 +211,7 @@ that writes its table into a document of `doc/`:
 | Target | Benches | Record |
 |---|---|---|
 | `make crossings` | startup, multiply, linearity, stability, dacstep at the five crossings of process, supply, temperature and passives | doc/crossings.md |
-| `make mismatch` | startup and multiply at tt_1v80_27c and hold at ff_1v98_85c over 100 fixed-seed samples | doc/mismatch.md |
+| `make mismatch` | startup and multiply at tt_1v80_27c, startup at ss_1v62_0c and ff_1v98_85c, and hold at ff_1v98_85c over 100 fixed-seed samples | doc/mismatch.md |
 | `make common-mode` | commonmode (K and offset as the common mode moves after calibration), recalibrated (calibration at 0.3 to 1.5 V), singleended and linearity, at three corners, on the schematic | doc/common-mode.md |
 | `make headroom` | headroom (smallest Vds − Vdsat of the core's devices at OUTX and OUTY over the four full-scale points), on the schematic because the probes name devices | build/headroom/headroom.txt |
 | `make feedthrough` | feedthrough (the whole circuit with a 200 kHz carrier on V1 and 10 kHz modulation on V2) and am1m (1 MHz carrier, 50 kHz modulation) at tt_1v80_27c over ten fixed-seed samples | doc/feedthrough.md |

@@ -472,3 +472,49 @@ back up to −39.0 and −35.7 dBc. RB of 2 MΩ gave 56–58 dB at tt and ss but
 cancellation that moves with the corner. A dummy CB from PD to DA made it worse (35.2 dB) and
 took the bandwidth to 1.50 MHz. The design keeps CB at 24 x 24 µm and RB at 1 MΩ, and the
 datasheet gives the lower PSRR. The specification sets no PSRR limit.
+
+## Reset at the slow corner: gates left short of VG over mismatch
+Fifty samples of the startup bench at ss_1v62_0c (`signoff sim signoff/multiplier.toml startup
+--corner ss_1v62_0c --samples 50`, extracted core, the design before this change) left 8 of 50
+trimmed offsets outside ±10 mV (−296.7 mV at worst, sample 30), and the offset before trim
+spanned −466.6 to +342.5 mV. The search ran into code 0 or 63. At tt_1v80_27c, where the
+sign-off draws its samples, every sample had passed. The same run on the schematic, with the
+startup bench's new gate_gap_mv, left gates up to 46.7 mV short of VG when RSTG fell.
+
+Cause: the reset switch was a minimum nfet_01v8 (0.42/0.15) with its source at VG (0.76 V), its
+body at VSS and its gate at RSTG (1.62 V). At ss_1v62_0c its threshold with that body bias is
+about 0.99 V, so the switch conducts only in subthreshold, and its Vt mismatch sets its
+conductance. A scratch deck of the switch alone (50 samples at ss_1v62_0c, 0.5 mV across the
+channel) gave 0.17 to 35 µS at VG. On a gate of about 2 pF the worst is a time constant of
+12 µs, against the 12 µs that the FSM holds the reset after the ramp.
+
+The same scratch deck compared the candidates, with the source at VG and at VG + 90 mV, the
+gain trim's planned test level:
+
+| Switch, W/L (µm) | At VG | At VG + 90 mV |
+|---|---|---|
+| nfet_01v8 0.42/0.15 (as built) | 0.17–35.2 µS | 0.0003–5.8 µS |
+| nfet_01v8_lvt 0.42/0.15 | 6.7–48.5 µS | 0.84–10.4 µS |
+| nfet_01v8_lvt 0.42/0.35 | 29.6–47.8 µS | 9.0–20.7 µS |
+| nfet_01v8_lvt 0.42/0.5 | 28.8–39.1 µS | 10.4–19.7 µS |
+| nfet_01v8_lvt 0.42/1 | 17.8–21.3 µS | 7.9–11.5 µS |
+| pfet_01v8 0.42/0.15, gate at VSS, body at VDD | 0.10–0.78 µS | 0.48–2.5 µS |
+| pfet_01v8 2/0.15, likewise | 0.30–0.79 µS | 1.8–3.9 µS |
+
+The pfet rows are the other half of a transmission gate. It adds too little at the slow corner
+and adds an n-well junction to every gate, so a transmission gate was not taken. A switch in
+its own p-well (body at VG) was weighed without a run: it removes the body effect, but its
+floating-side junction sits at zero bias and would forward-bias on the gate's ±90 mV swing,
+which rectifies (the holdsine row). A longer reset alone would need about five times the 12
+cycles for the worst sample, which leaves no room for the gain trim's resets in 100 cycles.
+
+Fix: nfet_01v8_lvt 0.42/0.5. L = 0.5 µm gives the lvt device its lowest threshold and the
+narrowest spread at VG + 90 mV. W stays 0.42 µm, so the floating-side junction, its leakage and
+the hold bench's stress diode stay as they were. Whole-circuit startup runs at ss_1v62_0c over
+the same 50 samples (scratch copies, schematic) gave a largest gate gap of 7.9 µV with
+nfet_01v8_lvt 0.42/0.15 and 1.5 µV with 0.42/0.5, every trimmed offset within ±4.2 mV in both.
+On the extracted core (`signoff sim signoff/multiplier.toml startup`, of 2026-12-25) the
+gap is at most 2.8 µV at ss_1v62_0c over the 50 samples, every trimmed offset lies within −4.25 to
++2.55 mV, and the offset before trim spans −49.4 to +65.0 mV. The hold at ff_1v98_85c
+(scratch copies, schematic) gave −2.93 mV nominal and −3.02 mV in the worst of ten samples
+before the change, and −2.93 and −3.01 mV after it.

@@ -30,8 +30,9 @@ Below the array, the two columns of each gate are joined by a metal3 track that 
 full width of the array, so the four gates carry the same length of wire. Every track has a
 VSS shield on both sides. Without the shields, neighbouring tracks coupled about 10 fF from
 gate to gate, and the two end tracks saw less than the inner two. The four CB capacitors
-(7.6 × 7.6 µm) and the four reset switches sit in the gaps between the centre columns, with
-the switches' floating-side metal run to the top of the tracks for every gate.
+(7.6 × 7.6 µm) and the four reset switches (nfet_01v8_lvt, 0.42/0.5 µm) sit in the gaps
+between the centre columns, with the switches' floating-side metal run to the top of the
+tracks for every gate.
 
 The squarer halves sit in one row under their columns (A1 A2 B1 B2 B2 B1 A2 A1), with a dummy
 at each end whose terminals are all on VSS. Each column's metal4 wire drops straight onto its
@@ -57,25 +58,28 @@ Every port is a label on metal painted in the top cell.
 
 Capacitance only is extracted. Magic adds about 11.4 fF between the plates of every 11 × 11 µm
 unit and 5.7 fF for every CB, so about 97 fF of each gate's total is that device term and not
-wire. The totals below come from the netlist of `signoff run signoff/dtm_core.toml`
-(2026-12-25, extracted).
+wire. The totals below come from the netlist of `signoff extract signoff/dtm_core.toml`
+(2026-12-25, extracted, with the lvt reset switches). The switches' redraw moved each gate's
+total by −0.07 fF.
 
 | Net | Total (fF) | Wire to VSS (fF) | To the other three gates (fF) |
 |---|---|---|---|
-| GA1 | 148.19 | 43.02 | 3.39 |
-| GA2 | 148.42 | 40.45 | 4.00 |
-| GB1 | 148.62 | 39.65 | 4.28 |
-| GB2 | 148.72 | 40.42 | 3.97 |
+| GA1 | 148.11 | 43.01 | 3.38 |
+| GA2 | 148.35 | 40.44 | 3.99 |
+| GB1 | 148.55 | 39.63 | 4.28 |
+| GB2 | 148.65 | 40.41 | 3.97 |
 | OUTX | 40.84 | 12.68 | |
 | OUTY | 40.16 | 10.93 | |
 
-The four gate totals lie within 0.53 fF of each other. The core occupies 22 944 µm².
+The four gate totals lie within 0.54 fF of each other. The core occupies 22 944 µm².
 
 | Corner | core_thd (%) | Fundamental of OUTX − OUTY (mV) |
 |---|---|---|
-| tt_1v80_27c | 0.0132 | 17.86 |
-| ss_1v62_0c | 0.0046 | 16.26 |
-| ff_1v98_85c | 0.0232 | 20.67 |
+| tt_1v80_27c | 0.0548 | 22.43 |
+| ss_1v62_0c | 0.0594 | 22.43 |
+| ff_1v98_85c | 0.0198 | 22.58 |
 
 The THD row is measured on the extracted core, with dtm_bias, dtm_dac, dtm_ota and dtm_rnet
 from their schematics, by `signoff run signoff/dtm_core.toml` (2026-12-25). The limit is 1.5 %.
+The same run on the core drawn with the former nfet_01v8 0.42/0.15 switches gave 0.0549, 0.0590
+and 0.0200 %, so the switches do not move the row.

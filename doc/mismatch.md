@@ -2,9 +2,11 @@
 
 The sign-off run holds the trimmed offset, K and the hold drift over ten fixed-seed samples. This
 record takes the same benches over 100 samples of the same fixed draw (`signoff sim` without
-`--seed`), with dtm_core extracted and the other blocks on their schematics. The startup bench runs at tt_1v80_27c and gives the offset after
-and before trim and the clock cycle at which DONE rises, and the multiply bench at the same
-corner gives K from the four full-scale points. The hold bench runs at ff_1v98_85c,
+`--seed`), with dtm_core extracted and the other blocks on their schematics. The startup bench
+runs at tt_1v80_27c, ss_1v62_0c and ff_1v98_85c and gives the offset after and before trim, the
+largest gap between a squarer gate and VG just before the reset ends, and the clock cycle at
+which DONE rises. The slow corner is where the reset switches conduct least. The multiply
+bench at tt_1v80_27c gives K from the four full-scale points. The hold bench runs at ff_1v98_85c,
 where leakage is largest, and gives the offset drift over 1 ms with the clock stopped, in its
 nominal case and with one gate leaking twice as much as the others. Sample N of either bench
 runs with seed N, so the samples of the three benches are the same draws.
@@ -13,10 +15,11 @@ runs with seed N, so the samples of the three benches are the same draws.
 
     make mismatch               # SAMPLES=100, PARALLEL=3 by default
 
-The target runs `make mismatch-startup`, `make mismatch-multiply` and `make mismatch-hold`,
-which call `signoff sim signoff/multiplier.toml startup --corner tt_1v80_27c --samples 100`,
-the same for multiply, and `signoff sim signoff/multiplier.toml hold --corner ff_1v98_85c
---samples 100`, each with its
+The target runs `make mismatch-startup`, `make mismatch-startup-ss`, `make
+mismatch-startup-ff`, `make mismatch-multiply` and `make mismatch-hold`, which call `signoff
+sim signoff/multiplier.toml startup --corner tt_1v80_27c --samples 100`, the same at
+ss_1v62_0c and ff_1v98_85c, the same for multiply at tt_1v80_27c, and `signoff sim
+signoff/multiplier.toml hold --corner ff_1v98_85c --samples 100`, each with its
 own `--out` folder under `build/mismatch/`, and then writes the table below with
 `char/mismatch.tcl`. The table takes each sample's figures from the sample's own log and the
 verdicts from the tool's printout. A sample that left no figure is listed under the table, and
