@@ -94,7 +94,7 @@ The squarer gates have no DC path once calibrated: junction leakage moves them. 
 twice as much as the others, ff_1v98_85c) moves the offset by up to 2.8 mV in 1 ms (the CI run of
 2026-12-25, extracted core, worst of ten samples), and K after that millisecond equals K
 before it (9.73 /V). The same case reaches
-5 mV of drift after 1.87 ms at 85 °C, 78.8 ms at 50 °C and 786 ms at 27 °C, so you can
+5 mV of drift after 1.85 ms at 85 °C, 78.3 ms at 50 °C and 782 ms at 27 °C, so you can
 recalibrate less often at lower temperature (`make datasheet-longhold` of 2026-12-25,
 ff_1v98, extracted core; the datasheet has the whole table).
 
