@@ -35,8 +35,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        (dtm_core). The FSM clears a bit when Q = 1 (VOUT > VREF).
      - multiply prints the four full-scale outputs at every corner (rows k_typical,
        k_corners). startup's search runs at three corners and over ten mismatch samples.
-     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.93 /V at tt.
-       Trimmed offset within 4.2 mV over the samples. The FSM bench checks the nearest code
+     - (+,+) and (-,-) positive, (+,-) and (-,+) negative at every corner. K 9.94 /V at tt.
+       Trimmed offset within 2.9 mV over the samples. The FSM bench checks the nearest code
        for offsets of both signs (``make fsm``: 0 failures). A clone of the project whose
        rtl/dtm_cal.sv reads Q inverted in both TRIM updates of S_READ fails every one of the
        2673 calibrations (``tclsh benches/fsm.tcl`` with SIGNOFF_DIR set, 2026-12-25); it is
@@ -51,8 +51,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        loads and mirror outputs at OUTX and OUTY over the four points, on the schematic (the
        probes name devices), at the three corners and two crossings. linearity at every
        corner and crossing.
-     - 150 mV at ss_1v62_0c and at ss_1v62_0c_rclow against a rule of 70 mV
-       (``make headroom`` of 2026-12-25, schematic). Linearity error 0.72 % at worst
+     - 149 mV at ss_1v62_0c and 150 mV at ss_1v62_0c_rclow against a rule of 70 mV
+       (``make headroom`` of 2026-12-25, schematic). Linearity error 0.73 % at worst
        (ss_1v62_0c), 1.11 % at the crossing ff_1v62_85c (``make crossings``).
    * - R3
      - C1 = C2 = k CT with k = 0.5 leaves nothing for CB, the MOS gate and the switch. A real
@@ -62,7 +62,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        counted in CT.
      - multiply (row k_typical), and the model bench's fit of the core alone with its bias
        and DAC, whose a11 times the amplifier's gain is the model's K (row model_k_error).
-     - K 9.93 /V at tt (limit 9.5-10.5), extracted core. The block fit gives 9.88 /V, 0.51 %
+     - K 9.94 /V at tt (limit 9.5-10.5), extracted core. The block fit gives 9.89 /V, 0.51 %
        from the whole circuit.
    * - R4
      - Megaohm res_high_po feedback arms at the amplifier's inputs, with the kit's end
@@ -82,7 +82,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        of the source resistances still turned the common kick into a differential one.
      - startup at every corner prints kick_vout_mv and kick_vref_mv around the first decision
        (rows offset_trimmed, offset_trimmed_mismatch).
-     - Trimmed offset within 1.9 mV at the three corners.
+     - Trimmed offset within 2.0 mV at the three corners.
    * - R6
      - A set-compare-keep search leaves up to 1 LSB on one side. The LSB grows by 25 % at
        85 C with a fixed unit current, and the DAC's DNL had no budget. The sum reached
@@ -92,9 +92,9 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        I0 replica (NBD). Units of 25 um2 hold the DNL.
      - dacstep at every corner and over ten samples (rows trim_dnl, trim_span_low,
        trim_span_high). startup (rows offset_trimmed, offset_trimmed_mismatch).
-     - DNL 0.22 LSB at worst over the samples. Span -159 and +154 mV at worst (ss_1v62_0c),
+     - DNL 0.17 LSB at worst over the samples. Span -159 and +154 mV at worst (ss_1v62_0c),
        -153 and +148 mV at the crossing ss_1v62_85c (``make crossings``). Trimmed offset
-       within 4.2 mV.
+       within 2.9 mV.
    * - R7
      - The kit gives all four gates equal junction leakage and draws only Vt mismatch, so the
        cross-summing cancels the droop and the hold row reads about 0 for any design.
@@ -105,7 +105,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        ff_1v98_85c.
      - hold at ff_1v98_85c, nominal and ten samples (rows offset_drift,
        offset_drift_mismatch).
-     - -2.73 mV nominal, -2.85 mV in the worst sample (limit 5 mV). The nominal case alone
+     - -2.73 mV nominal, -2.80 mV in the worst sample (limit 5 mV). The nominal case alone
        reads about 0.
    * - R8
      - With the switch gates at 0 V the only restoring path conducts about 0.45 V below VG,
@@ -129,7 +129,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        VG, and the drop on RVG above them is a resistor ratio times a Vgs, so it neither
        follows the resistor corner nor stays fixed over temperature.
      - ktemp at the three corners, whole circuit at 0, 27 and 85 C (row k_temperature).
-     - +0.08 to +0.12 dB (limit 1 dB).
+     - +0.08 to +0.14 dB (limit 1 dB).
    * - R10
      - Diode loads that carry four times the peak signal current swing at most Vov_p/4
        differentially, so an amplifier gain of 2 gives K of about 2 /V.
@@ -137,7 +137,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - Amplifier gain 9.25, set by the divider of dtm_rnet (18.5 units over 2), with the loads
        at 4.0 µA a side, four times the 1 µA peak signal current.
      - multiply, linearity, bandwidth.
-     - K 9.93 /V. Linearity error 0.72 % at worst. Bandwidth 1.96 MHz.
+     - K 9.94 /V. Linearity error 0.73 % at worst. Bandwidth 1.96 MHz.
    * - R11
      - Any DC input while RSTG is high is stored on the gates and nulled as offset, so a bench
        that applies V2 before DONE measures a wrong K.
@@ -172,7 +172,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - hold's stress case and its K after the millisecond. holdlin: the 9 x 9 grid from
        1.06 ms, clock stopped, gmin = 1e-15 S (row linearity_after_hold, limit 3 %).
      - -2.73 mV over 1 ms. K after the millisecond equals K before it. Linearity error after
-       the millisecond 0.55 %. The interval at 27 and 50 C is in the datasheet (``make
+       the millisecond 0.54 %. The interval at 27 and 50 C is in the datasheet (``make
        datasheet-longhold``).
    * - D1
      - The layout drew CB as one 11 x 11 um unit while the schematic has 7.6 x 7.6 um. netgen
@@ -188,7 +188,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        ss, 85 C.
      - LVS matches (``signoff run signoff/dtm_core.toml``). The extraction lowered K at tt from
        the schematic's value to 9.79 /V with G = 11.5. G went to 11.75, and then to 9.25 with the
-       loads' lower current of the power cut. K at tt is 9.93 /V on the extracted core.
+       loads' lower current of the power cut. K at tt is 9.94 /V on the extracted core.
        Bandwidth 1.96 MHz.
    * - D2
      - The FSM's bench runs five clock edges with RST_N unknown before asserting it. The
@@ -216,10 +216,10 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
      - The datasheet's equilibrium figures and the make target's record (``make
        datasheet-equilibrium`` and ``make datasheet-longhold``, Characterisation for the
        datasheet).
-     - At ff_1v98_85c the gates settle at 86 mV against VG = 0.677 V, the squarers carry
-       0.03 nA and K is 0.0008 /V, so the equilibrium offset (-4.14 mV) describes a core that
-       is off. tau = 0.24 s. The squarers leave strong inversion 0.72 s after DONE at 85 C
-       (0.23 s with one gate leaking double), extracted core.
+     - At ff_1v98_85c the gates settle at 125 mV against VG = 0.677 V, the squarers carry
+       0.07 nA and K is 0.002 /V, so the equilibrium offset (-3.63 mV) describes a core that
+       is off. tau = 0.22 s. The squarers leave strong inversion 0.70 s after DONE at 85 C
+       (0.23 s with one gate leaking double), extracted core, lvt reset switches.
    * - D4
      - The model's HD3 grows as the square of the amplitude. From 0.0275 % at 100 mV the 1 %
        point is near 600 mV, three times the fitted 200 mV and an output of 1.2 V peak, past
@@ -244,7 +244,7 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        target, recorded), and the datasheet says which terms the model holds.
      - model.am_spur_dbc and the feedthrough record.
      - The model's largest spur is its carrier from the nominal a10, -42.4 to -44.6 dBc. On
-       transistors over ten samples at tt the carrier is -37.4 dBc on average and -29.2 dBc at
+       transistors over ten samples at tt the carrier is -39.0 dBc on average and -27.1 dBc at
        worst (``make feedthrough``, extracted core). The datasheet lists the terms the model
        holds.
    * - E1
@@ -262,4 +262,8 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        samples at tt, limit 1 mV) and row offset_trimmed_ss holds the trimmed offset over 50
        samples at ss_1v62_0c. ``make mismatch`` runs startup over 100 samples at tt, ss and ff.
        hold at ff_1v98_85c for the leakage.
-     - RESULT_E1
+     - Largest gate gap 2.2 uV at the three corners, 0.2 uV over the ten samples at tt, and at most
+       3 uV over 100 samples at each of tt, ss_1v62_0c and ff_1v98_85c (``make mismatch`` of
+       2026-12-25). Trimmed offset -4.25 to +2.55 mV over the 50 samples at ss_1v62_0c and
+       within 5.2 mV over the 300 samples of ``make mismatch``. Hold drift -2.73 mV nominal and
+       -2.80 mV at worst over the samples, against -2.73 and -2.85 mV before.

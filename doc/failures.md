@@ -387,6 +387,10 @@ likewise) showed, on the design before the change above, a trimmed offset of 87.
 the present design every trimmed offset at ss lies within ±2.1 mV, but sample 7 still has a DNL
 of 0.83 LSB. The DAC's 2.5/10 units run at about 15 nA, deep in weak inversion,
 where their current matching is poorest. Not mended in this round; it stands in the pending list.
+The lvt reset switches (below) moved the kit's mismatch draws, so the samples are new draws:
+50 samples of dacstep at ss_1v62_0c now reach 0.40 LSB (`signoff sim
+signoff/multiplier.toml dacstep --corner ss_1v62_0c --samples 50`, 2026-12-25). The DAC is
+unchanged, so the earlier draw's 0.83 LSB stays in the pending list.
 
 ## Makefile: characterisation targets run at once lost the core's GDS
 Two runs of `make crossings` (startup at ss_1v62_85c and ff_1v62_85c) stopped with "there is no
@@ -518,3 +522,14 @@ gap is at most 2.8 µV at ss_1v62_0c over the 50 samples, every trimmed offset l
 +2.55 mV, and the offset before trim spans −49.4 to +65.0 mV. The hold at ff_1v98_85c
 (scratch copies, schematic) gave −2.93 mV nominal and −3.02 mV in the worst of ten samples
 before the change, and −2.93 and −3.01 mV after it.
+
+The CI run of 2026-12-25 after the change (clean clone, empty HOME) ends SIGNOFF PASS on both
+configurations. Against the CI run before it, the hold drift at ff_1v98_85c is −2.73 mV
+nominal before and after, and −2.85 mV before and −2.80 mV after in the worst of the ten
+samples. Two locked rows lost a little margin at ss_1v62_0c: the shift of K over temperature
+went from 0.119 to 0.136 dB (limit 1 dB) and the linearity error from 0.722 to 0.732 % (limit
+3 %). K at ss_1v62_0c and 0 °C fell from 10.11 to 10.09 /V while K at 85 °C stayed, most likely
+because the gates there now reach VG: the old switch had left them 0.56 mV short even on the nominal
+circuit, and a lower gate carries less current in the squarers and loads, which raised K. The
+samples of the sign-off's mismatch rows are new draws (Mismatch over 100 fixed seeds), so
+k_mismatch's worst sample moved from 10.47 to 9.52 /V.

@@ -55,21 +55,32 @@ Every sample of every run left every figure.
 ## Coverage of the trim
 
 The trim must reach the offset before trim of every part. Over the 100 samples that offset has
-a mean of −3.4 mV and a sigma of 23.0 mV at tt_1v80_27c, and its extremes are −50.9 and
-+51.4 mV (sample 16 ends on code 22, the farthest from the reset code 32). Three sigma is
-69.0 mV, inside the 90 mV of offset before trim that the trim span was sized to cover. The trim
-reaches −158.8 and +154.0 mV from the reset code at ss_1v62_0c, the shortest of the three
-sign-off corners (dacstep of the CI run of 2026-12-25),
-and −152.9 and +148.1 mV at the slow and hot crossing ss_1v62_85c, the shortest of all (see
-Crossings). That is 6.5 sigma from the mean on the short side at the crossing. The sigma is
-taken at tt_1v80_27c only, and the mismatch at the other corners is not measured here. Every
-sample ended on a code between 22 and 41, inside 0 to 63.
+a mean of −0.7 mV and a sigma of 25.7 mV at tt_1v80_27c, and its extremes are −49.6 and
++72.1 mV (sample 71). The slow and fast corners give the same picture, with a sigma of 26.1 mV
+at ss_1v62_0c and 25.8 mV at ff_1v98_85c, because the reset now brings every gate to VG there
+too (the largest gate gap over the 300 runs is 3 µV). Three sigma is 78 mV, inside the 90 mV of
+offset before trim that the trim span was sized to cover. The trim reaches −158.8 and
++154.0 mV from the reset code at ss_1v62_0c, the shortest of the three sign-off corners
+(dacstep of the CI run of 2026-12-25), and −152.9 and +148.1 mV at the slow and hot crossing
+ss_1v62_85c, the shortest of all (see Crossings). That is 5.7 sigma from the mean on the short
+side at the crossing. Every sample ended on a code between 17 and 42, inside 0 to 63.
+
+Before the reset switches were changed to nfet_01v8_lvt, 50 samples at ss_1v62_0c gave an
+offset before trim from −466.6 to +342.5 mV (sigma 124 mV) and 8 trimmed offsets outside
+±10 mV (Design failures met, Reset at the slow corner).
 
 ## K over the samples
 
 The row k_mismatch holds K from the four points within 9.5 to 10.5 /V over the ten samples of
-the sign-off run. Over these 100 samples K has a mean of 9.96 /V and a sigma of 0.21 /V
-(2.07 %), and two samples fall outside the row's window: sample 29 at 9.39 /V and sample 89 at
-9.33 /V. After the hold's millisecond at ff_1v98_85c K ranges from 9.28 to 10.34 /V with a
-sigma of 0.19 /V (2.0 %). The rest of the spread comes from the replica squarer half of dtm_bias,
-VG and the core's own devices (Design failures met, Supply power to 100 µW and K over mismatch).
+the sign-off run. Over these 100 samples K has a mean of 9.96 /V and a sigma of 0.19 /V
+(1.95 %), and one sample falls outside the row's window: sample 89 at 9.46 /V. After the hold's
+millisecond at ff_1v98_85c K ranges from 9.40 to 10.30 /V with a sigma of 0.18 /V (1.9 %). The
+spread comes from the replica squarer half of dtm_bias, VG and the core's own devices (Design
+failures met, Supply power to 100 µW and K over mismatch).
+
+The samples are not the same draws as before the switch change. K is measured with the
+switches off, yet sample 2 went from 10.47 to 10.35 /V and sample 89 from 9.33 to 9.46 /V.
+The kit takes every device's mismatch from AGAUSS calls on one random sequence a sample, so the
+lvt switches, whose model calls it in its own way, most likely moved the draws of the other
+devices. This was not traced further. The record before the change gave a sigma of 2.07 % and two
+samples outside the window.

@@ -89,13 +89,14 @@ column from the model or its fit.
 
 | Corner | k (1/V) | K, model (1/V) | K, transistors (1/V) | k_error_pct | c31 (1/V³) | c13 (1/V³) | c51 (1/V⁵) | c33 (1/V⁵) | a10 (mV/V) | A | fp (MHz) | Swing (V) | am_spur_dbc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 9.999 | 9.884 | 9.934 | 0.51 | −2.82 | −5.17 | −0.08 | 127.7 | 6.7 | −8.83 | 6.78 | +0.858, −0.889 | −43.4 |
-| ss_1v62_0c | 10.08 | 10.04 | 10.11 | 0.66 | −1.96 | −3.59 | −3.51 | 119.3 | 5.9 | −8.96 | 7.20 | +0.779, −0.802 | −44.6 |
-| ff_1v98_85c | 9.932 | 9.807 | 9.842 | 0.35 | −3.15 | −3.76 | −0.02 | 95.0 | 7.4 | −8.74 | 5.81 | +0.931, −0.970 | −42.4 |
+| tt_1v80_27c | 10.00 | 9.887 | 9.938 | 0.51 | −2.83 | −5.18 | −0.07 | 127.8 | 6.7 | −8.83 | 6.78 | +0.858, −0.889 | −43.4 |
+| ss_1v62_0c | 10.08 | 10.04 | 10.09 | 0.47 | −1.97 | −3.60 | −3.51 | 119.5 | 5.9 | −8.96 | 7.20 | +0.779, −0.802 | −44.6 |
+| ff_1v98_85c | 9.938 | 9.813 | 9.846 | 0.34 | −3.16 | −3.77 | −0.02 | 95.1 | 7.4 | −8.74 | 5.81 | +0.931, −0.970 | −42.4 |
 
 The limit on `k_error_pct` is 5 % at each corner. The largest residual of the core's fit is
-0.75 to 1.13 mV at the core's output (6.5 to 10 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
-on both inputs it is 77 to 157 µV, about 0.7 to 1.4 mV at VOUT. At every corner the largest spur of the
+0.75 to 1.14 mV at the core's output (6.5 to 10 mV at VOUT), at V1 = ±600 mV. Within ±200 mV
+on both inputs it was 77 to 157 µV, about 0.7 to 1.4 mV at VOUT, in the CI run before the reset
+switches were changed to nfet_01v8_lvt (not taken again). At every corner the largest spur of the
 model is the carrier at 200 kHz, from a10. a10 is not zero on the nominal circuit, because the
 extracted core's wiring is not symmetric between the two halves.
 
@@ -127,9 +128,9 @@ the top amplitude against the noise's rms in the band.
 
 | Corner | Noise to 1.5 MHz (mV rms) | Noise to 100 MHz (mV rms) | Top amplitude (mV) | Set by | THD without the clip (%) | dr_db | dr_total_db |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 1.27 | 2.48 | 435 | curvature (1 % THD point) | 1.06 | 53.8 | 47.9 |
-| ss_1v62_0c | 1.28 | 2.41 | 392 | curvature (1 % THD point) | 0.80 | 52.8 | 47.4 |
-| ff_1v98_85c | 1.47 | 2.71 | 485 | output swing | 0.38 | 53.3 | 47.9 |
+| tt_1v80_27c | 1.28 | 2.49 | 435 | curvature (1 % THD point) | 1.05 | 53.7 | 47.9 |
+| ss_1v62_0c | 1.21 | 2.39 | 392 | curvature (1 % THD point) | 0.80 | 53.4 | 47.4 |
+| ff_1v98_85c | 1.48 | 2.73 | 485 | output swing | 0.38 | 53.2 | 47.9 |
 
 From the dynrange bench of the CI run of 2026-12-25 at tt_1v80_27c and `signoff sim
 signoff/multiplier.toml dynrange --corner ss_1v62_0c,ff_1v98_85c --samples 0` of the same day, noise on
@@ -150,11 +151,11 @@ The poly resistors of the divider do make noise in this kit's models: `.noise` o
 
 ## Feedthrough over mismatch
 
-The model's a10 and a01 are fitted on the nominal circuit, so its spur (−43.7 dBc at tt) is the
+The model's a10 and a01 are fitted on the nominal circuit, so its spur (−43.4 dBc at tt) is the
 nominal carrier leak. Squarer mismatch makes the real leaks larger. Over ten fixed-seed mismatch
-samples of the whole circuit at tt_1v80_27c, the carrier feedthrough is −37.4 dBc on average
-with a worst sample at −29.2 dBc, and the modulation feedthrough is −45.3 dBc on average with
-a worst sample at −32.6 dBc. The table of samples is in the record "Carrier and modulation
+samples of the whole circuit at tt_1v80_27c, the carrier feedthrough is −39.0 dBc on average
+with a worst sample at −27.1 dBc, and the modulation feedthrough is −38.7 dBc on average with
+a worst sample at −28.3 dBc. The table of samples is in the record "Carrier and modulation
 feedthrough over mismatch", written by `make feedthrough` (outside CI, about 3 minutes on
 3 cores).
 
