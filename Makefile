@@ -170,30 +170,26 @@ keep_printout = set -o pipefail; $(1) --out $(2) 2>&1 | tee $(3).part; \
 mismatch: mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply mismatch-hold
 	tclsh char/mismatch.tcl build/mismatch doc/mismatch.md
 
+# One bench at one corner over the samples, its printout in build/mismatch/RUN.txt:
+# mismatch_run BENCH, CORNER, RUN
+mismatch_run = mkdir -p build/mismatch; \
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) $(1) --corner $(2) --samples $(SAMPLES) \
+	  -j $(PARALLEL),build/mismatch/$(3),build/mismatch/$(3))
+
 mismatch-startup: netlist cosim model layout
-	@mkdir -p build/mismatch
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner tt_1v80_27c --samples $(SAMPLES) \
-	  -j $(PARALLEL),build/mismatch/startup,build/mismatch/startup)
+	$(call mismatch_run,startup,tt_1v80_27c,startup)
 
 mismatch-startup-ss: netlist cosim model layout
-	@mkdir -p build/mismatch
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner ss_1v62_0c --samples $(SAMPLES) \
-	  -j $(PARALLEL),build/mismatch/startup_ss,build/mismatch/startup_ss)
+	$(call mismatch_run,startup,ss_1v62_0c,startup_ss)
 
 mismatch-startup-ff: netlist cosim model layout
-	@mkdir -p build/mismatch
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) startup --corner ff_1v98_85c --samples $(SAMPLES) \
-	  -j $(PARALLEL),build/mismatch/startup_ff,build/mismatch/startup_ff)
+	$(call mismatch_run,startup,ff_1v98_85c,startup_ff)
 
 mismatch-multiply: netlist cosim model layout
-	@mkdir -p build/mismatch
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) multiply --corner tt_1v80_27c --samples $(SAMPLES) \
-	  -j $(PARALLEL),build/mismatch/multiply,build/mismatch/multiply)
+	$(call mismatch_run,multiply,tt_1v80_27c,multiply)
 
 mismatch-hold: netlist cosim model layout
-	@mkdir -p build/mismatch
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) hold --corner ff_1v98_85c --samples $(SAMPLES) \
-	  -j $(PARALLEL),build/mismatch/hold,build/mismatch/hold)
+	$(call mismatch_run,hold,ff_1v98_85c,hold)
 
 # run on the schematic, where the probes find the core's devices by name
 common-mode: netlist cosim model layout
