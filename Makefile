@@ -8,7 +8,7 @@ export PDK_ROOT PDK
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON_EXE ?= python3
-LEAVES     := dtm_core dtm_bias dtm_ota dtm_rnet dtm_dac dtm_comp
+LEAVES     := dtm_core dtm_bias dtm_ota dtm_rnet dtm_dac dtm_comp dtm_gtest
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM      := build/cosim/dtm_cal_cosim.vvp
@@ -17,7 +17,7 @@ DEMO_RUN   := build/signoff/multiplier.sim
 
 .PHONY: all netlist cosim model test meas-test signoff demo check-tools check-demo-tools clean layout layout-png \
         fsm flow crossings headroom mismatch mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply \
-        mismatch-hold common-mode feedthrough \
+        mismatch-hold mismatch-gaincal mismatch-gaincal-ss mismatch-gaincal-ff step-mismatch common-mode feedthrough \
         datasheet datasheet-equilibrium datasheet-longhold datasheet-psrr datasheet-curves datasheet-am supply iref
 all: netlist cosim model
 
@@ -167,14 +167,27 @@ keep_printout = set -o pipefail; $(1) --out $(2) 2>&1 | tee $(3).part; \
 
 # Each printout ends with the tool's exit status; the table's generator fails on a run that
 # left no figure, so a failed sample is recorded, never dropped.
-mismatch: mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply mismatch-hold
+mismatch: mismatch-startup mismatch-startup-ss mismatch-startup-ff mismatch-multiply mismatch-hold \
+	  mismatch-gaincal mismatch-gaincal-ss mismatch-gaincal-ff
 	tclsh char/mismatch.tcl build/mismatch doc/mismatch.md
 
-# One bench at one corner over the samples, its printout in build/mismatch/RUN.txt:
-# mismatch_run BENCH, CORNER, RUN
+# One bench at one corner over the samples (SAMPLES unless given), its printout in
+# build/mismatch/RUN.txt: mismatch_run BENCH, CORNER, RUN[, SAMPLES]
 mismatch_run = mkdir -p build/mismatch; \
-	$(call keep_printout,signoff sim $(MAIN_CONFIG) $(1) --corner $(2) --samples $(SAMPLES) \
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) $(1) --corner $(2) --samples $(or $(4),$(SAMPLES)) \
 	  -j $(PARALLEL),build/mismatch/$(3),build/mismatch/$(3))
+
+# the gain calibration over 50 samples at each corner
+GAINCAL_SAMPLES := 50
+
+mismatch-gaincal: netlist cosim model layout
+	$(call mismatch_run,gaincal,tt_1v80_27c,gaincal,$(GAINCAL_SAMPLES))
+
+mismatch-gaincal-ss: netlist cosim model layout
+	$(call mismatch_run,gaincal,ss_1v62_0c,gaincal_ss,$(GAINCAL_SAMPLES))
+
+mismatch-gaincal-ff: netlist cosim model layout
+	$(call mismatch_run,gaincal,ff_1v98_85c,gaincal_ff,$(GAINCAL_SAMPLES))
 
 mismatch-startup: netlist cosim model layout
 	$(call mismatch_run,startup,tt_1v80_27c,startup)
@@ -280,7 +293,21 @@ iref: netlist cosim model layout
 	$(call IREF_RUN,startup,--corner $(IREF_CORNERS))
 	$(call IREF_RUN,bandwidth,--corner ss_1v62_0c --at temp=85)
 	$(call IREF_RUN,power,--corner $(IREF_CORNERS))
+	$(call IREF_RUN,gaincal,--corner $(IREF_CORNERS) --at soc_reference=0)
 	tclsh char/iref.tcl build/iref "$(IREF_CURRENTS)" doc/iref.md doc/datasheet.md
 
 clean:
 	rm -rf build spec
+
+# gaincal at tt with one resistor of the test pair 1 % long, in a copy of the tree, against the
+# nominal circuit: how far the trimmed K moves
+STEP_TREE := build/stepmismatch/tree
+
+step-mismatch: netlist cosim model layout
+	rm -rf build/stepmismatch && mkdir -p $(STEP_TREE)
+	git ls-files -z | xargs -0 cp --parents -t $(STEP_TREE)
+	tclsh char/stepmismatch.tcl lengthen $(STEP_TREE)/xschem/dtm_gtest.sch 1.01 R1A R1B R1C R1D R1E R1F R1G R1H
+	$(MAKE) --no-print-directory -C $(STEP_TREE) netlist cosim model layout
+	$(call keep_printout,signoff sim $(MAIN_CONFIG) gaincal --corner tt_1v80_27c --samples 0 -j 1,build/stepmismatch/nominal,build/stepmismatch/nominal)
+	cd $(STEP_TREE) && $(call keep_printout,signoff sim $(MAIN_CONFIG) gaincal --corner tt_1v80_27c --samples 0 -j 1,build/run,../stepped)
+	tclsh char/stepmismatch.tcl record build/stepmismatch doc/step-mismatch.md

@@ -35,10 +35,10 @@ rb5 b5s t5 1k
 
 * the analog blocks of dtm_top
 xbias vdd 0 iref vg nb nbd pb vref dtm_bias
-xcore vdd 0 cm cm cm cm vg nb rstg outx outy dtm_core
+xcore vdd 0 cm cm cm cm vg nb rstg outx outy vg vg dtm_core
 xdac  vdd 0 nbd t5 t4 t3 t2 t1 t0 half outx outy dtm_dac
 xota  vdd 0 outx outy tap vrefd pb vout dtm_ota
-xrnet vout tap vref vrefd 0 dtm_rnet
+xrnet vout tap vref vrefd 0 vdd 0 0 0 0 0 vdd dtm_rnet
 xcomp vdd 0 vout vref 0 q dtm_comp
 cload vout 0 2p
 

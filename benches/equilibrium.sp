@@ -10,10 +10,10 @@
 vsup vdd 0 {vdd}
 iref 0 iref 1u
 xbias vdd 0 iref vg nb nbd pb vref dtm_bias
-xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
+xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy vg vg dtm_core
 xdac  vdd 0 nbd trim5 trim4 trim3 trim2 trim1 trim0 done outx outy dtm_dac
 xota  vdd 0 outx outy tap vrefd pb vout dtm_ota
-xrnet vout tap vref vrefd 0 dtm_rnet
+xrnet vout tap vref vrefd 0 vdd 0 0 0 0 0 vdd dtm_rnet
 cload vout 0 2p
 vrstg rstg 0 0
 vdone done 0 {vdd}

@@ -50,11 +50,14 @@ proc main {root} {
     set dir [file normalize $::env(SIGNOFF_DIR)]
     file mkdir $dir
 
-    set search [bench $root $dir dtm_cal_tb tb/dtm_cal_tb.sv {runs failures}]
+    set search [bench $root $dir dtm_cal_tb tb/dtm_cal_tb.sv \
+        {runs failures done_cycle_offset done_cycle_gain}]
     set reset [bench $root $dir dtm_cal_reset_tb tb/dtm_cal_reset_tb.sv {reset_x_outputs}]
 
     puts "runs = [dict get $search runs]"
     puts "failures = [dict get $search failures]"
+    puts "done_cycle_offset = [dict get $search done_cycle_offset]"
+    puts "done_cycle_gain = [dict get $search done_cycle_gain]"
     puts "reset_x_outputs = [dict get $reset reset_x_outputs]"
 }
 

@@ -21,6 +21,12 @@ rclk clks clk 1k
 vrst rsts 0 pwl(0 0 11u 0 11.001u {vdd})
 rrst rsts rst_n 1k
 
+* gain calibration mode, tied with the supply: a deck that sets gain_mode = 1 after this file
+* calibrates K at power-up
+.param gain_mode = 0
+vgcal gcals 0 pwl(0 0 10u {gain_mode*vdd})
+rgcal gcals gaincal 1k
+
 * inputs through 1 kohm each
 r1p s1p v1p 1k
 r1n s1n v1n 1k
@@ -29,7 +35,7 @@ r2n s2n v2n 1k
 
 * the IP
 xdut vdd 0 v1p v1n v2p v2n vout vref iref clk rst_n done
-+ rstg trim5 trim4 trim3 trim2 trim1 trim0 cmpen q clkc dtm_top
++ rstg trim5 trim4 trim3 trim2 trim1 trim0 cmpen q clkc gaincal dtm_top
 
 * load: the SoC's 2 pF on VOUT
 cload vout 0 2p

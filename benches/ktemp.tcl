@@ -3,12 +3,16 @@
 source [file join [file dirname [file normalize [info script]]] cmdbench.tcl]
 source [file join $cmdbench::root meas meas.tcl]
 
+# The deck is the multiply bench unless the command names another that prints k_per_v (gaincal).
+set deck [expr {$argc > 0 ? [lindex $argv 0] : "benches/multiply.sp"}]
+
 cmdbench::main {
-    # run the multiply deck at each temperature, set after the corner's header
+    # run the deck at each temperature, set after the corner's header
     set figures {}
     set k {}
+    set base [file rootname [file tail $deck]]
     foreach temp {0 27 85} {
-        set result [cmdbench::run benches/multiply.sp multiply_${temp}c [list ".temp $temp"] k_per_v]
+        set result [cmdbench::run $deck ${base}_${temp}c [list ".temp $temp"] k_per_v]
         dict set k $temp [dict get $result k_per_v]
         lappend figures k_${temp}c_per_v [dict get $result k_per_v]
     }

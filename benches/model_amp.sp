@@ -12,7 +12,7 @@ bouty outy 0 v = {vcx} - v(d)/2
 * the blocks, wired as in dtm_top, and the SoC's 2 pF load
 xbias vdd 0 iref vg nb nbd pb vref dtm_bias
 xota  vdd 0 outx outy tap vrefd pb vout dtm_ota
-xrnet vout tap vref vrefd 0 dtm_rnet
+xrnet vout tap vref vrefd 0 vdd 0 0 0 0 0 vdd dtm_rnet
 cload vout 0 2p
 
 .control

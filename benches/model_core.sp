@@ -33,7 +33,7 @@ r2n s2n v2n 1k
 
 * the blocks, wired as in dtm_top
 xbias vdd 0 iref vg nb nbd pb vref dtm_bias
-xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
+xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy vg vg dtm_core
 xdac  vdd 0 nbd t5 t0 t0 t0 t0 t0 done outx outy dtm_dac
 
 .control

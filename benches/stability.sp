@@ -18,10 +18,10 @@ rrst vdd rstg 1k
 * the blocks as in dtm_top, the trim DAC at the reset code 100000 with HALF low
 * The reset holds the core's gates at VG, so the circuit has one operating point.
 xbias vdd 0 iref vg nb nbd pb vref dtm_bias
-xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy dtm_core
+xcore vdd 0 v1p v1n v2p v2n vg nb rstg outx outy vg vg dtm_core
 xdac  vdd 0 nbd vdd 0 0 0 0 0 0 outx outy dtm_dac
 xota  vdd 0 outx outy tap vrefd pb voa dtm_ota
-xrnet vout tap vref vrefd 0 dtm_rnet
+xrnet vout tap vref vrefd 0 vdd 0 0 0 0 0 vdd dtm_rnet
 
 * the comparator on VOUT and VREF, idle, its clock held low as after DONE
 xcomp vdd 0 vout vref clkc q dtm_comp

@@ -217,6 +217,10 @@ for {set c 0} {$c < 8} {incr c} {
 
 # --- CB and reset switch of each gate, in the gaps beside the array's centre ---
 set cbgap {GA1 2 GA2 3 GB1 5 GB2 6}
+
+# The A pair's switches reset to their own nets RA1 and RA2, taken out west on metal1 below CB
+set ystop {GA1 -14.2 GA2 -15.2}
+set xra [expr {[xcol 2] + 1.0}]
 set ytop [expr {[dict get $ytrack GA1] + 0.25}]
 set ylow [expr {[dict get $ytrack GB2] - 0.25}]
 dict for {g j} $cbgap {
@@ -241,7 +245,15 @@ dict for {g j} $cbgap {
     rect metal1 [expr {$xg + $xi}] [expr {$ysw + 0.55}] [expr {$xg + 0.90}] [expr {$ysw + 0.95}]
     via via1 [expr {$xg - 0.70}] [expr {$ysw + 0.75}]
     via via1 [expr {$xg + 0.70}] [expr {$ysw + 0.75}]
-    rect metal2 [expr {$xg - 0.85}] [expr {$ysw + 0.75}] [expr {$xg - 0.55}] [expr {$ycb + 0.25}]
+    if {[dict exists $ystop $g]} {
+        set y [dict get $ystop $g]
+        rect metal2 [expr {$xg - 0.85}] [expr {$ysw + 0.75}] [expr {$xg - 0.55}] [expr {$y + 0.2}]
+        via via1 [expr {$xg - 0.70}] $y
+        rect metal1 $xra [expr {$y - 0.15}] [expr {$xg - 0.50}] [expr {$y + 0.15}]
+        pin R[string range $g 1 end] metal1 [expr {$xra + 0.3}] $y
+    } else {
+        rect metal2 [expr {$xg - 0.85}] [expr {$ysw + 0.75}] [expr {$xg - 0.55}] [expr {$ycb + 0.25}]
+    }
     rect metal2 [expr {$xg + 0.55}] [expr {$ysw + 0.75}] [expr {$xg + 0.85}] $ytop
     via via2 [expr {$xg + 0.70}] [dict get $ytrack $g]
 

@@ -42,6 +42,10 @@ set parameters {
     {"Amplifier phase margin" {amp_phase_margin} {min tt -} "deg" "in its loop, 2 pF load"}
     {"Supply power" {power} {- tt -} "µW" "tt_1v80_27c, after calibration"}
     {"Input dynamic range" {dynamic_range} {- tt -} "dB" "1 % THD, noise from .noise over 1.5 MHz" "model, noise on the extracted core"}
+    {"Gain K after gain calibration" {k_gaincal k_gaincal_mismatch} {min tt max} "1/V" "GAINCAL high, IREF from 1.2 V over a kit res_high_po; three corners and ten samples at tt"}
+    {"Shift of K from 0 to 85 °C, GAINCAL high" {k_temperature_gaincal} {min tt max} "dB" "each process corner, calibrated at each temperature"}
+    {"Output offset after gain calibration" {offset_trimmed_gaincal} {min tt max} "mV" "GAINCAL high, three corners"}
+    {"Calibration time, GAINCAL high" {done_cycles_gaincal} {- tt max} "cycles" "1 MHz clock, from the start of the 10 µs supply ramp"}
 }
 
 proc number {x} { return [format %.4g $x] }

@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set script [file join $::T(root) signoff keyparams.tcl]
 set rows {k_corners k_mismatch linearity_error thd bandwidth k_temperature offset_trimmed
     offset_trimmed_mismatch offset_untrimmed done_cycles offset_drift offset_drift_mismatch
-    trim_span_low trim_span_high trim_dnl amp_phase_margin power dynamic_range}
+    trim_span_low trim_span_high trim_dnl amp_phase_margin power dynamic_range
+    k_gaincal k_gaincal_mismatch k_temperature_gaincal offset_trimmed_gaincal done_cycles_gaincal}
 
 # write a values.csv with every row at tt and ss, and a document with the markers
 proc keyparams_run {extra {skip ""}} {

@@ -10,6 +10,7 @@ T {Cross-summing mirrors: twins of the loads (24/4), so a copy of half a squarer
 T {Diode loads: 24/4 holds Vov_p near 0.17 V at I0 = 5.6 uA (headroom at ss_1v62_0c); 96 um2 keeps their offset near 6 mV sigma at VOUT} 1290 120 0 0 0.15 0.15 {}
 T {I0 sinks: 18/8 copy the bias replica at Vov about 0.09 V; long L for output resistance} 1290 1290 0 0 0.15 0.15 {}
 T {Reset switches: nfet_01v8_lvt 0.42/0.5 still conducts at VG + 90 mV over mismatch at ss_1v62_0c, where nfet_01v8 sits at its threshold; L = 0.5 has the lvt device's lowest threshold and spread; W = 0.42 keeps the floating-side junction, so the hold leakage stays} 300 1060 0 0 0.15 0.15 {}
+T {Reset levels: the A pair resets to RA1 and RA2 from dtm_gtest (VG in normal use; through a gain calibration the generator's level M, and M + d and M - d in its tests); the B pair resets to VG} 300 1090 0 0 0.15 0.15 {}
 T {Attenuators: each input plate is four 11 x 11 um units, drawn so (k = C1/CT about 0.45); CB to VG stays 7.6 x 7.6 um} 300 1120 0 0 0.15 0.15 {}
 C {iopin.sym} 40 -100 0 0 {name=P1 lab=VDD}
 C {iopin.sym} 40 -60 0 0 {name=P2 lab=VSS}
@@ -22,6 +23,8 @@ C {ipin.sym} 40 1220 0 0 {name=P8 lab=NB}
 C {ipin.sym} 1070 40 0 0 {name=P9 lab=RSTG}
 C {opin.sym} 2900 600 0 0 {name=P10 lab=OUTX}
 C {opin.sym} 2900 640 0 0 {name=P11 lab=OUTY}
+C {ipin.sym} 940 180 0 0 {name=P12 lab=RA1}
+C {ipin.sym} 940 440 0 0 {name=P13 lab=RA2}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 950 0 0 {name=MA1a L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1650 950 0 0 {name=MA2a L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 950 0 0 {name=MA1b L=4 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -127,7 +130,7 @@ N 100 180 300 180 {lab=V1P}
 N 550 180 550 220 {lab=V2P}
 N 180 220 550 220 {lab=V2P}
 N 800 180 860 180 {lab=VG}
-N 860 180 1000 180 {lab=VG}
+N 940 180 1000 180 {lab=RA1}
 N 1000 150 980 150 {lab=VSS}
 N 1040 150 1070 150 {lab=RSTG}
 N 1000 120 1210 120 {lab=GA1}
@@ -151,7 +154,7 @@ N 140 440 300 440 {lab=V1N}
 N 550 440 550 480 {lab=V2N}
 N 220 480 550 480 {lab=V2N}
 N 800 440 860 440 {lab=VG}
-N 860 440 1000 440 {lab=VG}
+N 940 440 1000 440 {lab=RA2}
 N 1000 410 980 410 {lab=VSS}
 N 1040 410 1070 410 {lab=RSTG}
 N 1000 380 1180 380 {lab=GA2}

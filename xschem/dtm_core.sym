@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -130 100 130 {}
+B 4 -100 -130 100 150 {}
 T {@symname} -60 -150 0 0 0.3 0.3 {}
-T {@name} -60 135 0 0 0.2 0.2 {}
+T {@name} -60 155 0 0 0.2 0.2 {}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=VDD dir=inout}
 L 4 -120 -100 -100 -100 {}
 T {VDD} -95 -106 0 0 0.15 0.15 {}
@@ -43,3 +43,9 @@ T {OUTX} -95 74 0 0 0.15 0.15 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=OUTY dir=out}
 L 4 -120 100 -100 100 {}
 T {OUTY} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=RA1 dir=in}
+L 4 -120 120 -100 120 {}
+T {RA1} -95 114 0 0 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=RA2 dir=in}
+L 4 -120 140 -100 140 {}
+T {RA2} -95 134 0 0 0.15 0.15 {}

@@ -25,3 +25,24 @@ T {VREFD} -95 14 0 0 0.15 0.15 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=VSS dir=inout}
 L 4 -120 40 -100 40 {}
 T {VSS} -95 34 0 0 0.15 0.15 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=GT5 dir=in}
+L 4 100 -60 120 -60 {}
+T {GT5} 95 -66 0 1 0.15 0.15 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=GT4 dir=in}
+L 4 100 -40 120 -40 {}
+T {GT4} 95 -46 0 1 0.15 0.15 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=GT3 dir=in}
+L 4 100 -20 120 -20 {}
+T {GT3} 95 -26 0 1 0.15 0.15 {}
+B 5 117.5 -2.5 122.5 2.5 {name=GT2 dir=in}
+L 4 100 0 120 0 {}
+T {GT2} 95 -6 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=GT1 dir=in}
+L 4 100 20 120 20 {}
+T {GT1} 95 14 0 1 0.15 0.15 {}
+B 5 117.5 37.5 122.5 42.5 {name=GT0 dir=in}
+L 4 100 40 120 40 {}
+T {GT0} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=GTH dir=in}
+L 4 100 60 120 60 {}
+T {GTH} 95 54 0 1 0.15 0.15 {}

@@ -533,3 +533,100 @@ because the gates there now reach VG: the old switch had left them 0.56 mV short
 circuit, and a lower gate carries less current in the squarers and loads, which raised K. The
 samples of the sign-off's mismatch rows are new draws (Mismatch over 100 fixed seeds), so
 k_mismatch's worst sample moved from 10.47 to 9.52 /V.
+
+## dtm_rnet gain knob: wide segments moved the locked gain at ss and ff
+The first foot of the gain knob built every segment and the rest of the lower arm from compact
+pieces (5.73, 2.85 and 1.41 µm wide) and trimmed their lengths so the locked code gave 2 units
+at tt. The gainknob bench then printed lock_error_pct = +0.54 at ss_1v62_0c and −0.54 at
+ff_1v98_85c (schematic), against 0.1 %.
+
+Cause: the sign-off's res_high_po model widens every resistor by the poly width bias
+(+0.011 µm at ss, −0.011 µm at ff), which moves a 0.69 µm unit by 1.6 % and a 5.73 µm piece by
+0.2 %. The head also follows its own corner (±12.5 % against +14 %/−15 % for the body) and has
+no temperature coefficient. Pieces of another width or length than the unit do not track it.
+
+Fix: every segment that is in series at the locked code is made of units (RTF2 of 14 in
+parallel, RTF3 of 7, RTF4 of five as 1||1||1||(1+1), and a 4/9-unit group under RB0). Only
+RTF1 and RTF0 (3 r, 2.7 % of the arm) stay compact, and their lengths absorb the on-resistance
+of MTF5 and MTFH. The locked arm is now within 0.04 % of 2 units at the three corners and over
+0–85 °C, at the cost of 62 more units in the two dividers.
+
+## dtm_gtest: the loop's first reset was not settled
+In the first draft the loop's A1 node was pulled to VDD while GEN was low, so MO was off and
+the block drew nothing. In a scratch deck of the draft with dtm_bias at ss_1v62_0c, the first
+reset after GEN rose ended with the gates 0.32 mV off their final level, and the test midpoint
+moved 0.22 mV from it. Cause: CC held VDD − VG while idle but needs about A1 − VG ≈ 0 in
+operation, and the tail's 1 µA slews that charge for several microseconds while RA2 dips by
+0.7 V. Tying A1 to PL instead left CC charging slowly through the idle load diode, so RA1 and
+RA2 were still 0.5 mV off VG 10 µs after GEN fell. Fix: MS opens the common source of ML1, ML2
+and MO while GEN is low, and MPA ties A1 to VG, so CC idles near its working charge and the
+block still draws only leakage. The first reset now ends within 0.3 µV of its final level at the
+three corners.
+
+## dtm_gtest: a 1 mV step overshot by 5 %
+With a 1 µA tail, MO at 2 µA, CC of 40 × 40 µm and RZ of 120 kΩ, the phase margin with the
+2.1 pF gates on was 69 to 92 degrees (Middlebrook's injections at the input gate, scratch
+copies), yet a 1 mV step on VG overshot by 2.1 % at tt_1v80_27c and 5.0 % at ff_1v98_85c.
+Cause: RZ puts a zero near the crossing, and with the output pole of MO on 2.1 pF at about
+1.5 MHz the zero was needed for margin, so the closed loop kept a slow pole-zero pair. A smaller
+RZ lowered the margin and raised the overshoot to 12 %. Fix: MO at 3 µA (48/2) raises the
+output pole and CC of 44 × 44 µm lowers the crossing to 0.43 to 0.55 MHz. The margin is now 82
+degrees or more and the overshoot 0.7 % or less.
+
+## dtm_gtest: the 4 µs test resets did not settle
+With the polarity switches added and the FSM's new timing (test resets of 4 µs, the gates
+starting from the previous reset's level), testlevels at ss_1v62_0c (schematic) left the gates
+427 µV off their final level at the end of the (−) test reset, and the midpoint 237 µV off its
+reset-1 level. Cause: CC of 44 × 44 µm and RZ of 120 kΩ put a zero at 0.37 MHz, under the
+crossing, and together with the pole-zero pair of the gate on the fed end of the pair (charged
+through R_d and the reset switch) the closed loop kept a pole near 0.2 MHz at ss_1v62_0c. The
+10 µs test reset of the first revision hid it. Fix: CC of 33 × 33 µm (2.2 pF) and RZ of
+150 kΩ. The gates then landed within 30 µV at ss_1v62_0c and 7 µV at tt_1v80_27c, and the
+leaf as integrated (with its own copy of IREF, next notes) lands within 34 µV and 12.5 µV, with
+a phase margin of 65 degrees or more (testlevels and gtestloop at the three corners,
+schematic). The price is overshoot on a 1 mV step of VG:
+4.2 % at ff_1v98_85c, against the 0.7 % of the fix above, which this change undoes.
+
+## Gain trim: a loop that holds the test pair's midpoint at VG moves K by 5 % per mV
+The plan held the midpoint of the test resistor pair at VG with a small loop and left all four
+reset nets at VG outside the test. Any common move e of the A pair between the offset search and
+the test adds β·2·Vov0·e to the test product β·d², so K after trim moves by 2·Vov0·e/d², about
+5 % per mV at Vov0 = 0.2 V and d = 84 mV. A loop's input offset is of the order of a millivolt,
+so this would have dominated K's error (found by analysis before the leaf was drawn, not
+simulated). Fix: in a gain calibration the A pair resets from the generator in every reset, test
+or not, at the loop's own level M = VG + e, and the loop sinks the same current I_d in both
+states (outside the test I_d is steered straight into the loop's output). e then only adds a
+constant output offset (0.2 mV of e gives about 4 mV), which the offset searches remove. The
+testlevels bench prints the midpoint's move between the states (mid_shift_uv, a few µV at the
+three corners on the schematic).
+
+## Gain trim: the single (+,+) test point carried the A pair's threshold mismatch
+Ten mismatch samples of gaincal at tt_1v80_27c (extracted core, one test polarity) gave K after
+trim of 9.57 to 10.42 /V against 9.8 to 10.2. With the A pair reset to (M + d, M − d) the output
+is the product β·d² plus β·d·(ΔVt_A1 − ΔVt_A2), a term linear in d that the offset search cannot
+null. Half the difference of the (+,+) and (−,−) points after trim, which holds the same term,
+spread from −2.7 to +2.0 % of the product over the samples, and K's error followed it. Fix: two
+gain searches, the second with the polarity swapped (GA1 at M − d, GA2 at M + d), and the codes
+averaged with the half step (GTRIM = ⌈(c₊ + c₋)/2⌉, GHALF high for an even sum). The generator
+switches to the next state while the gates float, so each test reset is 4 cycles and DONE still
+rises on cycle 96. The same ten samples then gave 9.78 to 10.21 /V; the rest follows the copy of
+IREF that both the test step and I_R come from (next note).
+## Gain trim: K after trim followed the bias chain's copy of IREF
+With both polarities, ten mismatch samples of gaincal at tt_1v80_27c (extracted core) still gave
+9.78 to 10.21 /V against 9.8 to 10.2. K after trim goes as I_R/I_d², and both currents were
+copies of PB, the pfet diode that dtm_bias feeds from IREF through MN0 and MN1, so K followed
+that chain's mismatch one for one: the test step spread 1.26 % sigma (82.2 to 85.0 mV) and K
+moved −0.96 % per % of it. Fix: dtm_gtest takes I_d and I_R from a chain of its own, two 16/16
+nfet copies of MN0 with their gates on IREF into a pfet diode of sixteen 8/16 fingers, with I_d
+and I_R as copies of eight fingers each. Over 20 samples of the testlevels bench at tt
+(schematic) I_d/IREF went from 1.36 to 0.67 % sigma, and MN0 alone now sets about 0.45 %. The ten
+samples of gaincal then gave 9.89 to 10.11 /V. The branch draws 2 µA while GEN is high.
+
+## dtm_gtest: the own IREF copy was not settled by the end of reset 1
+In the first cut of the dedicated IREF copy, a pfet MPU pulled PD to VDD while GEN was low.
+The testlevels bench then ended reset 1 with the gates 60 µV (tt_1v80_27c) to 108 µV
+(ss_1v62_0c) off their final level, and the midpoint moved 48 to 79 µV. Cause: the 2 µA of
+MNC had to pull the gates of 32 pfet fingers of 8/16 down by 1.2 V, and PD took about 8 µs to
+settle after GEN rose. The loop's output current shifted by I_d meanwhile. Fix: MDC opens the
+diode and MPK holds PD on PB while GEN is low, so PD starts near its working level. Reset 1 now
+ends within 17 µV of its final level at the three corners.
