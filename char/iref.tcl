@@ -35,7 +35,7 @@ proc figures {bench} {
     if {$bench eq "gaincal"} {
         set runs [dict create]
         foreach dir [glob -nocomplain -type d -directory [file join $::rundir $bench spec $bench] *] {
-            if {![regexp {^(\w+?_\dv\d\d_\d+c)_.*iref_current_([-+0-9.eE]+)$} [file tail $dir] -> corner current]} continue
+            if {![regexp {^([a-z]+_[0-9]v[0-9]+_[0-9]+c)_.*?iref_current_([-+0-9.]+e-[0-9]+|[-+0-9.]+)(_|$)} [file tail $dir] -> corner current]} continue
             dict set runs "$corner iref_current=$current" [record::figures [file join $dir run.log]]
         }
     }

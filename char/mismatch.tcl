@@ -4,6 +4,16 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here record.tcl]
 source [file join [file dirname $here] meas meas.tcl]
 
+# the figures of a gaincal run at a corner the k_gaincal_mismatch row does not sample
+set gaincal_items {
+        {k_per_v k_gaincal 1/V}
+        {offset_trimmed_mv offset_trimmed_gaincal mV}
+        {test_step_mv {} mV}
+        {test_gap_mv {} mV}
+        {gate_gap_mv {} mV}
+        {gtrim_code {} {}}
+}
+
 # run, bench, corner, log of one sample (under RUNDIR/RUN/spec/BENCH/CORNER_sample_N), then
 # figure, row over the samples (empty: none), unit
 set plan {
@@ -38,22 +48,8 @@ set plan {
         {gtrim_code {} {}}
         {done_cycles {} cycles}
     }
-    gaincal_ss gaincal ss_1v62_0c run.log {
-        {k_per_v k_gaincal 1/V}
-        {offset_trimmed_mv offset_trimmed_gaincal mV}
-        {test_step_mv {} mV}
-        {test_gap_mv {} mV}
-        {gate_gap_mv {} mV}
-        {gtrim_code {} {}}
-    }
-    gaincal_ff gaincal ff_1v98_85c run.log {
-        {k_per_v k_gaincal 1/V}
-        {offset_trimmed_mv offset_trimmed_gaincal mV}
-        {test_step_mv {} mV}
-        {test_gap_mv {} mV}
-        {gate_gap_mv {} mV}
-        {gtrim_code {} {}}
-    }
+    gaincal_ss gaincal ss_1v62_0c run.log GAINCAL_ITEMS
+    gaincal_ff gaincal ff_1v98_85c run.log GAINCAL_ITEMS
     hold hold ff_1v98_85c command.log {
         {drift_mv offset_drift_mismatch mV}
         {drift_nominal_mv {} mV}
@@ -61,6 +57,8 @@ set plan {
         {k_end_stress_per_v {} 1/V}
     }
 }
+
+set plan [string map [list GAINCAL_ITEMS [list $gaincal_items]] $plan]
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh char/mismatch.tcl RUNDIR DOC"

@@ -41,7 +41,9 @@ set rules {
         "a one-finger copy of the load mirror that sets the second stage's idle current"
     {dtm_comp vdd * * *} dtm_comp "StrongARM and latch"
         "leakage only, the clock gate holds CLKC low after DONE"
-    {sky130_fd_sc_hd__buf_1 vdd * * *} "kit cells" "nine buffers"
+    {dtm_gtest vdd * * *} dtm_gtest "level generator and I_R"
+        "leakage only, off with GEN low after DONE in both modes"
+    {sky130_fd_sc_hd__buf_1 vdd * * *} "kit cells" "21 buffers"
         "leakage only, static after DONE"
     {sky130_fd_sc_hd__dlclkp_1 vdd * * *} "kit cells" "clock gate"
         "its clock input and latch follow the running clock"
@@ -78,6 +80,9 @@ if {[catch {
         error "$printout does not end with exit status 0"
     }
     set run [dict get [record::runs $text supply] $corner]
+
+    # take the figures from the run's log too: the printout line holds only the first thirty
+    set run [dict merge $run [record::figures [file join $rundir run spec supply $corner command.log]]]
     set devices [lrange [split [string trim [record::text $table]] \n] 1 end]
 } message]} {
     puts stderr "supply: $message"

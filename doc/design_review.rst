@@ -6,7 +6,8 @@ its severity, the fix in the design (or the reason for none) and the test or run
 it, with its result. R1 to R11 come from the first round, before any circuit was drawn. S1 and
 S2 come from a second round on the same design, and D1 to D5 from the round before the core's
 layout, the model and the logic views. E1 comes from cases run on the whole circuit with the
-drawn core, outside the sign-off's rows, before the start-up gain trim.
+drawn core, outside the sign-off's rows, before the start-up gain trim. G1 to G5 come from the
+review of the gain trim's plan, and F1 to F3 were found while the gain trim was built.
 
 Severity is high where the design as it stood misses a limit of the specification at some
 corner, medium where a bench or row could pass a faulty design, and low where a reported
@@ -267,3 +268,93 @@ corner with ``signoff sim signoff/multiplier.toml BENCH --corner CORNER``.
        2026-12-25). Trimmed offset -4.25 to +2.55 mV over the 50 samples at ss_1v62_0c and
        within 5.2 mV over the 300 samples of ``make mismatch``. Hold drift -2.73 mV nominal and
        -2.80 mV at worst over the samples, against -2.73 and -2.85 mV before.
+   * - G1
+     - Sinking the null current I_R from TAP raises VOUT by I_R·R_top, the same sign as the test
+       product, so every decision reads VOUT > VREF and GTRIM runs to its end (K about 8 /V).
+     - High
+     - I_R is sourced from VDD into TAP by a cascoded pfet_01v8 copy of IREF (dtm_gtest, MKR
+       cascode), on only while GIR is high.
+     - nullsign, at tt: the analog chain without the FSM, test levels and I_R on, gain codes 26
+       and 38 against the test off (rows null_below, null_above).
+     - −17.9 mV at code 26 and +15.8 mV at code 38 (CI run of 2026-12-25, extracted core): the
+       null lies between them, and VOUT − VREF rises with the code.
+   * - G2
+     - A test capacitor on each gate lowers k and K by 19 % or more, and the G that would buy
+       it back puts the bandwidth row under its limit, in both modes.
+     - High
+     - No test capacitor: the A pair's reset switches have their own reset nets RA1 and RA2
+       (dtm_core), and the test state is a reset to M + d and M − d, which leaves CT and k as
+       they are.
+     - bandwidth (row bandwidth) with GAINCAL low; dtm_core's own configuration (DRC, LVS with
+       the split reset nets, core_thd on the extraction).
+     - Bandwidth 2.05 MHz at ss_1v62_0c and 85 °C (1.96 MHz before the gain trim; CI run of
+       2026-12-25). dtm_core: DRC zero, LVS match with RA1 and RA2 as ports, core_thd met on
+       the extraction (SIGNOFF PASS).
+   * - G3
+     - Two copies of IREF for the two test steps, matched to 1 %, move the A pair's common
+       level and so K by about 3 % at 1 sigma.
+     - High
+     - One current I_d through a series pair of equal res_high_po resistors (two times eight
+       1.41/44.5 segments); the loop senses the midpoint and sinks I_d at the far end, so no
+       current leaves the midpoint.
+     - ``make step-mismatch``: gaincal at tt with the upper resistor of the pair 1 % long.
+       Row k_gaincal_mismatch.
+     - K after trim moved from 10.01 to 9.71 /V (−3.05 %) with one half 1 % long, as
+       predicted (``make step-mismatch`` of 2026-12-25, extracted core). The halves match to
+       about 0.10 % sigma, so about 0.3 % of K. K over ten samples 9.91 to 10.20 /V (CI).
+   * - G4
+     - The null saw an unrounded offset (the DAC's half unit was driven by DONE) and the gain
+       search truncated, a spread of about 5.7 % against the ±2 % window.
+     - High
+     - HALF is an FSM output that goes in at the end of each offset search; the gain knob has
+       a half step GHALF; the test is the full-scale (+,+) point.
+     - Rows k_gaincal at three corners and k_gaincal_mismatch over ten samples at tt; the FSM's
+       bench checks the rounding (``make fsm``).
+     - K after trim 9.96 to 10.01 /V at the three corners and 9.91 to 10.20 /V over the ten
+       samples (CI run of 2026-12-25, extracted core). The FSM's bench: 0 failures in 4941
+       runs (``make fsm``).
+   * - G5
+     - A knob in the divider's upper arm moves I_R·R_top with K, so the null cancels itself, and
+       a knob on the loads' current brings back part of the offset with no second search.
+     - High
+     - The knob is the lower arm of both dividers together (dtm_rnet, binary segments shorted by
+       64/0.15 switches at the foot of each arm); the offset search runs again after the gain
+       search.
+     - Rows offset_trimmed_gaincal and done_cycles_gaincal at three corners; gainknob (row
+       gain_knob_lock) for the code held with GAINCAL low.
+     - Offset after the second search −1.7 to +2.9 mV at the three corners, DONE on cycle 96
+       (CI run of 2026-12-25). The held code's arm is within 0.04 % of the former two units
+       (gainknob, schematic).
+   * - F1
+     - A loop that holds the test pair's midpoint at VG has an offset of a millivolt, and any
+       common move of the A pair between the offset search and the test moves K by about 5 %
+       per millivolt (analysis).
+     - High
+     - In a gain calibration the A pair resets from the generator in every reset, at the
+       loop's own level M, and the loop sinks the same I_d in every state. The loop's offset
+       then only adds an output offset that the searches remove.
+     - testlevels (rows test_level_midpoint, test_level_settle) and gtestloop (row
+       test_loop_margin), dtm_gtest alone on dtm_bias, schematic.
+     - Worst at ss_1v62_0c (CI run of 2026-12-25, schematic): gates within 34.7 µV of their
+       levels after the 4 µs resets, midpoint move 14.0 µV, phase margin 65.1°.
+   * - F2
+     - The single (+,+) test point carries the A pair's threshold mismatch as a term linear in
+       d: K after trim 9.57 to 10.42 /V over ten samples at tt.
+     - High
+     - Two gain searches with the test polarity swapped, averaged with the half step; the
+       generator is switched while the gates float, so each test reset takes 4 cycles and DONE
+       rises on cycle 96.
+     - Row k_gaincal_mismatch; the FSM's bench models the linear term with both signs.
+     - Ten samples at tt: 9.78 to 10.21 /V with both polarities and the PB copies (run
+       during design, extracted core), 9.91 to 10.20 /V with F3's chain as well (CI run of
+       2026-12-25). The bench's linear term spans ±6 % of the product.
+   * - F3
+     - With both polarities K after trim still followed the bias chain's copy of IREF (PB), from
+       which I_d and I_R were taken: 9.78 to 10.21 /V over ten samples at tt.
+     - High
+     - dtm_gtest takes I_d and I_R from its own copy of IREF: two 16/16 nfet copies of MN0 into
+       a pfet diode of sixteen 8/16 fingers. Its 30 pF gate node is parked on PB only with
+       GAINCAL high, so PB settles at power-up as before with GAINCAL low.
+     - Row k_gaincal_mismatch; startup with GAINCAL low (rows offset_trimmed, gate_gap).
+     - 9.91 to 10.20 /V over the ten samples at tt (CI run of 2026-12-25). With GAINCAL low,
+       startup's offset after trim is 1.89 mV at tt and its gate gap 33 µV at worst (CI).
