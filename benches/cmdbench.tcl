@@ -12,6 +12,14 @@ proc cmdbench::env {name} {
     return $::env($name)
 }
 
+# Return the whole text of a file.
+proc cmdbench::slurp {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # Run one deck under the tool's header and netlist, with extra lines after its body, and return
 # the figures it printed as a dict. A run that exits non-zero, times out, or lacks a figure of
 # want is an error, never a figure.

@@ -2,13 +2,6 @@
 
 source [file join [file dirname [file normalize [info script]]] cmdbench.tcl]
 
-proc slurp {file} {
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 cmdbench::main {
     set dir [cmdbench::env SIGNOFF_DIR]
 
@@ -16,7 +9,7 @@ cmdbench::main {
     set lines {}
     set inside 0
     set cut 0
-    foreach line [split [slurp [cmdbench::env SIGNOFF_NETLIST]] \n] {
+    foreach line [split [cmdbench::slurp [cmdbench::env SIGNOFF_NETLIST]] \n] {
         set words [split [string trim $line]]
         if {[string equal -nocase [lindex $words 0] .subckt]} {
             set inside [string equal -nocase [lindex $words 1] dtm_gtest]

@@ -10,18 +10,11 @@ set window {from=45u to=55u}
 # and what the DAC draws from the core's outputs
 set splits {dtm_core {vss} dtm_dac {outx outy}}
 
-proc slurp {file} {
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 cmdbench::main {
     set dir [cmdbench::env SIGNOFF_DIR]
 
     # copy the netlist with plain instance names, because ngspice reads a bracket as an index
-    set text [slurp [cmdbench::env SIGNOFF_NETLIST]]
+    set text [cmdbench::slurp [cmdbench::env SIGNOFF_NETLIST]]
     set plain [file join $dir plain_netlist.spice]
     set f [open $plain w]
     puts $f [supply::plain_netlist $text]
@@ -29,7 +22,7 @@ cmdbench::main {
     set cells [supply::subckts $text]
 
     # find the leaves of the top level and the ports they have on VDD and on the split nets
-    lassign [supply::top_instances [slurp [file join $cmdbench::root spice dtm_top.spice]] dtm_top] \
+    lassign [supply::top_instances [cmdbench::slurp [file join $cmdbench::root spice dtm_top.spice]] dtm_top] \
         top_ports instances
     if {"vdd" ni $top_ports} {
         error "supply: dtm_top has no port VDD"
