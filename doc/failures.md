@@ -630,3 +630,20 @@ MNC had to pull the gates of 32 pfet fingers of 8/16 down by 1.2 V, and PD took 
 settle after GEN rose. The loop's output current shifted by I_d meanwhile. Fix: MDC opens the
 diode and MPK holds PD on PB while GEN is low, so PD starts near its working level. Reset 1 now
 ends within 17 µV of its final level at the three corners.
+
+## dtm_gtest: its IREF copy held PB back at power-up with GAINCAL low
+The first integration of the leaf's own IREF copy parked the gate node PD of its 32 pfet fingers
+on PB whenever GEN was low, to keep it near its working level. startup at tt_1v80_27c with
+GAINCAL low (whole circuit, extracted core) then gave VG = 0.20 V when RSTG fell, a gate gap of
+1.78 mV and an offset after trim of 84.3 mV. Cause: PD holds about 30 pF, and PB's 1 µA diode
+took some 30 µs to pull it down from VDD at power-up, so PB, and VG and the amplifier's tails
+with it, had not settled when the offset search ran. Fix: MPK2 lets PD onto PB only with GAINCAL
+high, and MPU holds PD at VDD otherwise. The same run then gave 1.89 mV and 33 µV. With GAINCAL
+high, PB recovers during reset 1 after GEN rises and MPK opens.
+
+## gaincal bench: the SoC's resistor was sized with another model
+The bench's 1.2 MΩ res_high_po (W = 0.35) was first sized at L = 1315 µm from the kit's own
+library, which gives 98.1 kΩ per 100 µm at tt. Under the sign-off's models the same resistor
+was 1.318 MΩ, so gaincal at tt fed 0.911 µA into IREF and trimmed K to 11.7 /V. Fix: L = 1197
+µm, sized from the sign-off run itself; gaincal prints the current that reaches the pin
+(iref_ua, 1.0007 µA at tt).
