@@ -31,7 +31,7 @@ set parameters {
     {"Linearity error" {linearity_error} {- tt max} "% of full scale" "±200 mV on both inputs, 9 × 9 grid"}
     {"THD" {thd} {- tt max} "%" "100 mV peak at 10 kHz on V1, V2 = 200 mV"}
     {"Bandwidth, V1 to output" {bandwidth} {min - -} "MHz" "ss_1v62_0c at 85 °C, V2 = 200 mV"}
-    {"Shift of K from 0 to 85 °C" {k_temperature} {min tt max} "dB" "each process corner"}
+    {"Shift of K from 0 to 85 °C" {k_temperature} {min tt max} "dB" "tt, ss and ff"}
     {"Output offset after trim" {offset_trimmed offset_trimmed_mismatch} {min tt max} "mV" "three corners and ten samples at tt"}
     {"Output offset before trim" {offset_untrimmed} {min - max} "mV" "ten samples at tt"}
     {"Calibration time" {done_cycles} {- tt max} "cycles" "1 MHz clock, from the start of the 10 µs supply ramp"}
@@ -43,7 +43,7 @@ set parameters {
     {"Supply power" {power} {- tt -} "µW" "tt_1v80_27c, after calibration"}
     {"Input dynamic range" {dynamic_range} {- tt -} "dB" "1 % THD, noise from .noise over 1.5 MHz" "model, noise on the extracted core"}
     {"Gain K after gain calibration" {k_gaincal k_gaincal_mismatch} {min tt max} "1/V" "GAINCAL high, IREF from 1.2 V over a kit res_high_po; three corners and ten samples at tt"}
-    {"Shift of K from 0 to 85 °C, GAINCAL high" {k_temperature_gaincal} {min tt max} "dB" "each process corner, calibrated at each temperature"}
+    {"Shift of K from 0 to 85 °C, GAINCAL high" {k_temperature_gaincal} {min tt max} "dB" "tt, ss and ff, calibrated at each temperature"}
     {"Output offset after gain calibration" {offset_trimmed_gaincal} {min tt max} "mV" "GAINCAL high, three corners"}
     {"Calibration time, GAINCAL high" {done_cycles_gaincal} {- tt max} "cycles" "1 MHz clock, from the start of the 10 µs supply ramp"}
 }

@@ -3,8 +3,13 @@
 The three corners of the sign-off run pair slow transistors with low supply, cold and high
 resistor and capacitor values, and fast transistors with high supply, heat and low passive
 values. The crossings below are the other combinations that the specification's ranges allow
-(1.62 to 1.98 V, 0 to 85 °C, the kit's process and passive corners). Each block's shortest
-bench runs once at each crossing, with dtm_core extracted and the other blocks on their schematics. They are not part of CI.
+(1.62 to 1.98 V, 0 to 85 °C, typical, slow and fast transistors and the kit's passive
+corners). Each block's shortest bench runs once at each crossing, with dtm_core extracted and
+the other blocks on their schematics. They are not part of CI.
+
+The kit's skewed corners sf and fs lie outside the specification's corners. At fs and 85 °C the
+amplifier's second pair (M2A, M2B) leaves saturation, and the shift of K with temperature and
+the linearity error fail their limits there.
 
 | Crossing | Process | Supply | Temperature | res, cap | Case |
 |---|---|---|---|---|---|
